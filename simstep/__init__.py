@@ -1,0 +1,1 @@
+"""Sizing tool and cell compiler for switched step attenuators."""
