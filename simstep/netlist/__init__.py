@@ -53,7 +53,8 @@ def cell_netlist(kit, design, name, correction=None):
     template = environment.get_template(f"{cell['form']}_cell.spice.j2")
     return template.render(
         kit=kit.name, name=name, cell=cell, bias=design["bias"], l=kit["switch"]["l"],
-        capacitor=kit["gate_capacitor"],
+        capacitor={"w": cell.get("correction_w", 0.0), "l": kit["gate_capacitor"]["l"],
+                   "fingers": max(1, math.ceil(cell.get("correction_w", 0.0) / kit["gate_capacitor"]["finger_w"] - 1e-9))},
         nf={"bypass": fingers(kit, cell["w_bypass"]), "pad": fingers(kit, cell["w_pad"]), "shunt": fingers(kit, cell["w_shunt"])},
         series_array=array("Rs", "na", "rfout", cell["series"]),
         shunt_arrays={"1": array("Rp1", "rfin", "p1", cell["shunt"]), "2": array("Rp2", "rfout", "p2", cell["shunt"])},

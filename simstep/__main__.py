@@ -1,0 +1,5 @@
+import sys
+
+from simstep.cli import main
+
+sys.exit(main())

@@ -1,0 +1,43 @@
+# simstep
+
+simstep sizes switched step attenuators and compiles them into layouts that pass sign-off. The product is a 5-bit attenuator (0.5, 1, 2, 4 and 8 dB cells, 15.5 dB range, 1 to 3 GHz, 50 Ω) with the same topology on sky130A and ihp-sg13g2. Every cell is a matched pad with a bypass switch, a pad switch in series with the series arm and two shunt arms, each switch an nfet in its own isolated p-well, every RF resistor an array of one unit poly segment.
+
+So far the first cell, step8db on sky130A, is sized, drawn and signed off as a cell. The rest of the block and the second kit are listed in signoff/pending.
+
+## Set-up
+
+On a fresh machine:
+
+```
+make        # creates the Python 3.11 environment in .venv and builds the cells of every kit under build/
+make test   # creates the environment and runs the tests
+```
+
+Other targets: `make build KIT=sky130`, `make views KIT=sky130` (copies the built schematics into views/ for a commit), `make signoff` and `make clean`.
+
+## Tools
+
+The project needs these tools of the machine, which `.ci/run` looks for and does not install:
+
+- `signoff`, the sign-off command. It runs DRC, LVS, extraction and the benches on the extracted netlists at the locked corners. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+- ngspice 45, Magic, netgen and KLayout, and the PDKs under `$PDK_ROOT`.
+
+LVS on both kits is the lvs check of `signoff`, which extracts with Magic and compares with netgen. We do not run ihp-sg13g2's KLayout LVS deck as a second LVS, because the project writes no runner for a check that the sign-off command makes.
+
+Every package that the specification names is installed from PyPI as named (numpy, scipy, scikit-rf, lcapy, jinja2, klayout, pytest). None is substituted.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| simstep/ | the package: kit loader and kit descriptions, closed-form pads, netlister, tiler, characterisation |
+| designs/ | sized designs, one per kit |
+| views/ | committed schematic views, held to the rebuilt ones by sign-off |
+| benches/ | ngspice decks |
+| signoff/ | sign-off configurations, the locked limits (copied, never edited) and the pending list |
+| tests/ | pytest tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |
+| doc/ | design review table |
+
+## Sign-off
+
+`make signoff` builds the cells and runs `signoff run signoff/att5_sky130.toml`. The configuration includes the locked limits, lists step8db and step8db_nocorr (drawn, extracted with `parasitics = "rc"`) and att5 (not drawn yet), and runs the cell bench benches/cell_ac.sp at tt, ss_hot and ff_cold. The cell bench's figures are stretch rows of our own, so they are printed and gate nothing. The open items are in signoff/pending, which CI prints.
