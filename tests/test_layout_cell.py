@@ -94,20 +94,30 @@ def test_fingers_match_the_netlist(full, bare):
         assert len(gates) == sum(int(device["params"].get("nf", 0)) for device in found.values())
 
 
-def test_every_switch_channel_is_in_deep_nwell_and_every_capacitor_out(full):
+def test_every_channel_is_in_deep_nwell_and_out_of_the_rings(full, bare):
+    for (top, _), pockets, capacitors in ((full, 6, 24), (bare, 4, 0)):
+        dbu = top.layout().dbu
+        gates = _channels(top)
+        dnwell, nwell = region(top, "dnwell"), region(top, "nwell")
+        switch = [polygon for polygon in gates.each() if abs(_size(polygon, dbu)[0] - KIT["switch"]["l"]) < 1e-6]
+        capacitor = [polygon for polygon in gates.each()
+                     if abs(_size(polygon, dbu)[0] - KIT["gate_capacitor"]["l"]) < 1e-6]
+        assert len(switch) == 20 + 20 + 28 + 28
+        assert len(capacitor) == capacitors
+        assert (gates - dnwell).is_empty()
+        assert (gates & nwell).is_empty()
+        assert dnwell.count() == pockets
+
+
+def test_each_correction_pair_shares_one_pocket(full):
     top, _ = full
     dbu = top.layout().dbu
-    gates = _channels(top)
-    dnwell, nwell = region(top, "dnwell"), region(top, "nwell")
-    switch = [polygon for polygon in gates.each() if abs(_size(polygon, dbu)[0] - KIT["switch"]["l"]) < 1e-6]
-    capacitor = [polygon for polygon in gates.each()
-                 if abs(_size(polygon, dbu)[0] - KIT["gate_capacitor"]["l"]) < 1e-6]
-    assert len(switch) == 20 + 20 + 28 + 28
-    assert len(capacitor) == 24
-    assert (db.Region(switch) - dnwell).is_empty()
-    assert (db.Region(switch) & nwell).is_empty()
-    assert (db.Region(capacitor) & dnwell).is_empty()
-    assert dnwell.count() == 4
+    capacitor = db.Region([polygon for polygon in _channels(top).each()
+                           if abs(_size(polygon, dbu)[0] - KIT["gate_capacitor"]["l"]) < 1e-6])
+    pockets = region(top, "dnwell").interacting(capacitor)
+    assert pockets.count() == 2
+    for pocket in pockets.each():
+        assert capacitor.inside(db.Region(pocket)).count() == 12
 
 
 def test_isolated_wells_keep_their_spacing(full):
@@ -136,6 +146,7 @@ def test_the_bare_cell_has_no_correction_pair(full, bare):
 def test_cell_stays_compact(full):
     box = full[0].dbbox()
     assert box.width() < 45 and box.height() < 100
+    assert box.width() * box.height() < 4300
 
 
 def test_rf_nets_run_on_met4_and_met5_with_via4(full):
@@ -174,6 +185,33 @@ def test_design_without_its_arrays_fails():
     del design["cell"]["step8db"]["series"]
     with pytest.raises(KeyError):
         drawn(True, design)
+
+
+def test_correction_pocket_too_tall_for_its_corner_is_refused():
+    kit = copy.deepcopy(KIT)
+    kit.data["gate_capacitor"]["finger_w"] = 10.0
+    layout = draw.new_layout()
+    LAYOUTS.append(layout)
+    with pytest.raises(ValueError, match="does not fit"):
+        tiler.draw_cell(layout, kit, DESIGN, "step8db", True)
+
+
+@pytest.mark.parametrize("segment_l", [1.0, 0.5])
+def test_shunt_straps_too_close_for_the_rail_links_are_refused(segment_l):
+    design = copy.deepcopy(DESIGN)
+    design["cell"]["step8db"]["segment_l"] = segment_l
+    with pytest.raises(ValueError, match="no room between the straps"):
+        drawn(True, design)
+
+
+def test_shunt_straps_just_far_enough_for_the_rail_links_are_drawn():
+    design = copy.deepcopy(DESIGN)
+    tiler_rules = KIT["rules"]["tiler"]
+    clear = tiler_rules["strap_space"] + tiler_rules["landing"] / 2
+    pitch = tiler_rules["landing"] + KIT["rules"]["metal"]["met3"]["space"]
+    design["cell"]["step8db"]["segment_l"] = round(2 * clear + pitch, 6)
+    top, _ = drawn(True, design)
+    assert top.name == "step8db"
 
 
 def test_write_gds_names_the_bare_cell(tmp_path):

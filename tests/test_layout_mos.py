@@ -136,6 +136,28 @@ def test_bad_strap_or_contact_choice_is_refused(strap_top, across):
         mos.switch(fresh(), kit, 200.0, 20)
 
 
+@pytest.mark.parametrize("strap_top, asked, width", [("met1", 0.23, 0.23), ("met1", 0.1, 0.23), ("met2", 0.23, 0.26),
+                                                     ("met1", 0.247, 0.25), ("met1", 1.0, 0.29)])
+def test_column_straps_take_the_asked_width_within_their_cuts_and_pitch(strap_top, asked, width):
+    kit = copy.deepcopy(KIT)
+    kit.data["rules"]["tiler"].update(strap_top=strap_top, column_strap=asked)
+    cell, _ = mos.switch(fresh(), kit, 20.0, 2)
+    dbu = cell.layout().dbu
+    inner = region(cell, "diff").sized(0, -round(1.0 / dbu), 2)
+    straps = [polygon.bbox().to_dtype(dbu) for polygon in (region(cell, "met1") & inner).each()]
+    assert len(straps) == 3
+    middle = sorted(straps, key=lambda strap: strap.center().x)[1]
+    assert middle.width() == pytest.approx(width, abs=1e-6)
+    assert all(strap.width() <= width + 1e-6 for strap in straps)
+
+
+def test_kit_without_a_column_strap_width_fails():
+    kit = copy.deepcopy(KIT)
+    del kit.data["rules"]["tiler"]["column_strap"]
+    with pytest.raises(KeyError):
+        mos.switch(fresh(), kit, 200.0, 20)
+
+
 def test_kit_without_mos_rules_fails():
     kit = copy.deepcopy(KIT)
     del kit.data["rules"]["mos"]
@@ -143,34 +165,51 @@ def test_kit_without_mos_rules_fails():
         mos.switch(fresh(), kit, 200.0, 20)
 
 
-# GATE CAPACITOR
+# CORRECTION PAIR
 
-def test_gate_capacitor_fingers_and_ports():
-    cell, ports = mos.gate_capacitor(fresh(), KIT, 30.0, 1.0, 6)
+def test_capacitor_pair_fingers_and_ports():
+    cell, ports = mos.capacitor_pair(fresh(), KIT, 30.0, 1.0, 6)
     gates = channels(cell)
-    assert len(gates) == 6
+    assert len(gates) == 12
     assert all(gate.width() == pytest.approx(1.0) and gate.height() == pytest.approx(5.0) for gate in gates)
-    assert set(ports) == {"plate", "g", "b"}
+    assert set(ports) == {"x", "y", "g", "b", "w"}
     for box in ports.values():
         assert covered(cell, "met1", box)
-    assert region(cell, "dnwell").is_empty() and region(cell, "nwell").is_empty()
+    assert ports["x"].top < ports["g"].bottom < ports["g"].top < ports["y"].bottom
+    assert ports["w"].top < ports["g"].bottom and ports["b"].bottom > ports["g"].top
 
 
-def test_gate_capacitor_straps_reach_the_plate_from_every_column():
-    cell, ports = mos.gate_capacitor(fresh(), KIT, 30.0, 1.0, 6)
+def test_capacitor_pair_sits_in_one_isolated_pocket():
+    cell, _ = mos.capacitor_pair(fresh(), KIT, 30.0, 1.0, 6)
+    dbu = cell.layout().dbu
+    gates = region(cell, "poly") & region(cell, "diff")
+    dnwell = region(cell, "dnwell")
+    assert dnwell.count() == 1
+    assert (gates - dnwell.sized(-round(KIT["isolation"]["dnwell_grow"] / dbu))).is_empty()
+    assert (gates & region(cell, "nwell")).is_empty()
+    assert (region(cell, "nsdm") & region(cell, "psdm")).is_empty()
+
+
+def test_capacitor_pair_plates_are_apart_and_reach_every_column():
+    cell, ports = mos.capacitor_pair(fresh(), KIT, 30.0, 1.0, 6)
     dbu = cell.layout().dbu
     met1 = region(cell, "met1")
-    plate = [polygon for polygon in met1.each() if polygon.bbox().to_dtype(dbu).contains(ports["plate"].center())]
-    assert len(plate) == 1
+    plates = []
+    for name in ("x", "y"):
+        touching = [polygon for polygon in met1.each() if polygon.bbox().to_dtype(dbu).contains(ports[name].center())]
+        assert len(touching) == 1
+        plates.append(db.Region(touching[0]))
+    assert (plates[0] & plates[1]).is_empty()
     columns = region(cell, "li") & region(cell, "diff")
-    assert columns.count() == 7
-    assert columns.not_interacting(db.Region(plate[0])).is_empty()
+    assert columns.count() == 14
+    assert columns.interacting(plates[0]).count() == 7
+    assert columns.interacting(plates[1]).count() == 7
 
 
 @pytest.mark.parametrize("w, l, nf", [(30.0, 0.1, 6), (30.0, 1.0, 0), (30.0, 1.0003, 6), (2.0, 1.0, 6)])
-def test_bad_gate_capacitor_is_refused(w, l, nf):
+def test_bad_capacitor_pair_is_refused(w, l, nf):
     with pytest.raises(ValueError):
-        mos.gate_capacitor(fresh(), KIT, w, l, nf)
+        mos.capacitor_pair(fresh(), KIT, w, l, nf)
 
 
 # DRAWING HELPERS

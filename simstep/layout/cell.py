@@ -36,7 +36,7 @@ def _check(kit, cell, name, found, correction):
             raise ValueError(f"Rg{tag} is fed from {found[f'Rg{tag}']['nodes'][0]}, the floorplan feeds it from "
                              f"{GATE_FEED[switch]}")
     if correction:
-        expected |= {"Cx1", "Cy1", "Rgc1", "Cx2", "Cy2", "Rgc2"}
+        expected |= {f"{device}{side}" for device in ("Cx", "Cy", "Rgc", "Rbc", "Rwc") for side in ("1", "2")}
     missing = expected - set(found)
     if missing:
         raise ValueError(f"the netlist of {name} lacks {', '.join(sorted(missing))}, which the pi floorplan draws")
@@ -136,7 +136,7 @@ def draw_cell(layout, kit, design, name, correction=True):
     plan.caps = None
     if pair:
         cap = found["Cx1"]["params"]
-        plan.caps = mos.gate_capacitor(layout, kit, cap["w"], cap["l"], int(cap["nf"]))
+        plan.caps = mos.capacitor_pair(layout, kit, cap["w"], cap["l"], int(cap["nf"]))
 
     _floorplan(plan)
     _ground(plan)
@@ -200,8 +200,11 @@ def _floorplan(plan):
 
     right = max(plan.rs_out.right, plan.rp1_out.right, plan.s1_out.right, plan.s2_out.right)
     if plan.caps:
-        plan.gate_x = plan.rp1_out.right + plan.keep - outline.left
-        plan.cap_left = plan.gate_x + outline.right + plan.part
+        isolation = plan.kit["isolation"]
+        arms = max(plan.rp1_out.right, plan.rp2_out.right)
+        plan.cap_slots = [round(arms + plan.part - outline.left + k * plan.pitch, 6) for k in range(3)]
+        pockets = max(plan.s1_out.right, plan.s2_out.right) + isolation["dnwell_space"] - 2 * isolation["ring_outside"]
+        plan.cap_left = draw.snap(max(plan.cap_slots[-1] + outline.right + plan.keep, pockets), plan.grid, up=True)
         right = max(right, plan.cap_left + plan.caps[0].dbbox().width())
     plan.width = draw.snap(right + plan.part, plan.grid, up=True)
     plan.bottom_bar.right = plan.top_bar.right = plan.width
@@ -397,78 +400,92 @@ def _series_bias(plan):
 
 
 def _correction_pair(plan, side):
-    """Cx on the arm's RF strap, Cy beyond it on the switch net, gates joined and fed from vdd through Rgc."""
-    floor, metals = plan.floor, plan.metals
+    """Cx and Cy in one isolated pocket right of the shunt arm, its bias resistors standing between the two,
+    their rail heads level with the gap between the arm's straps."""
+    floor = plan.floor
     upward = side == "1"
+    sense = 1 if upward else -1
     if upward:
-        rf_strap, switch_strap = plan.rp1["a"], plan.rp1["b"]
-        switch_net = db.DBox(plan.pocket_x, plan.rp1["b"].bottom, plan.pocket_x + 1, plan.s1["d"].top)
-        bar = plan.top_bar
+        rf_strap, switch_strap, switch_drain = plan.rp1["a"], plan.rp1["b"], plan.s1["d"]
     else:
-        rf_strap, switch_strap = plan.rp2["a"], plan.rp2["b"]
-        switch_net = db.DBox(plan.pocket_x, plan.s2["d"].bottom, plan.pocket_x + 1, plan.rp2["b"].top)
-        bar = plan.bottom_bar
-    cap_cell, cap_ports = plan.caps
-    plate = cap_ports["plate"]
-    pad = db.DBox(plate.left, plate.bottom, plate.right, plate.bottom + 2 * plan.landing)
-    cap_x = plan.cap_left - cap_cell.dbbox().left
-    flip = db.DTrans.M0 if upward else db.DTrans.R0
-
-    def put(y):
-        trans = db.DTrans(flip, db.DVector(cap_x, y))
-        ports, outline = floor.place(plan.caps, trans)
-        return ports, outline, trans * pad
-
-    # Cx with its plate pad centred on the RF strap, Cy beyond it with its pad on the switch net
-    cx, cx_out, cx_pad = put(rf_strap.center().y + (pad.center().y if upward else -pad.center().y))
-    if upward:
-        cy, _, cy_pad = put(cx_out.top + plan.part + pad.top)
-    else:
-        cy, _, cy_pad = put(cx_out.bottom - plan.part - pad.top)
-    for each in (cx_pad, cy_pad):
-        floor.box("met1", each)
-        floor.stack(each, "met1")
-    floor.rf(db.DBox(rf_strap.left, rf_strap.bottom, cx_pad.right, rf_strap.top))
-    floor.rf(db.DBox(switch_net.left, min(switch_net.bottom, cy_pad.bottom), cy_pad.right,
-                     max(switch_net.top, cy_pad.top)))
-
-    # gates joined on the left of the pair
-    width = min(cx["g"].width(), cx["g"].height())
-    line = floor.box("met1", db.DBox(cx["g"].left, min(cx["g"].bottom, cy["g"].bottom), cx["g"].left + width,
-                                     max(cx["g"].top, cy["g"].top)))
-
-    # Rgc: vdd head between the shunt array's straps, gate head level with the gate line
-    device = f"Rgc{side}"
-    heads = plan.bias[device][1]
-    vdd_head, gate_head = (heads["a"], heads["b"]) if upward else (heads["b"], heads["a"])
+        rf_strap, switch_strap, switch_drain = plan.rp2["a"], plan.rp2["b"], plan.s2["d"]
+    pitch = plan.landing + plan.track_space
     clear = plan.space + floor.half
-    low, high = sorted((rf_strap.top + clear, switch_strap.bottom - clear) if upward else
-                       (switch_strap.top + clear, rf_strap.bottom - clear))
-    step = plan.grid * 10
-    choice = None
-    for y in _steps(low, high, step):
-        for offset in _steps(floor.half, vdd_head.height() - floor.half, step):
-            origin = y - (vdd_head.bottom + offset)
-            if origin + gate_head.bottom >= line.bottom and origin + gate_head.top <= line.top:
-                choice = (origin, y)
-                break
-        if choice:
-            break
-    if choice is None:
-        raise ValueError(f"no room for {device} beside its correction pair")
-    origin, y = choice
-    placed, outline = floor.place(plan.bias[device], db.DTrans(db.DVector(plan.gate_x, origin)))
-    floor.box(plan.bias_marker, outline)
-    gate_pad = placed["b"] if upward else placed["a"]
-    floor.met1(gate_pad.left, gate_pad.center().y - width / 2, line.right, gate_pad.center().y + width / 2)
-    x = placed["a"].center().x
-    floor.landing(x, y)
-    _to_rail(plan, "vdd", x, y)
+    if upward:
+        gap = (rf_strap.top + clear, switch_strap.bottom - clear)
+    else:
+        gap = (switch_strap.top + clear, rf_strap.bottom - clear)
+    if gap[1] - gap[0] < pitch - 1e-9:
+        raise ValueError(f"no room between the straps of shunt arm {side} for the pair's rail links")
 
-    # both tap rings to the vss bar
-    strip = cx["b"]
-    inset = metals["met1"]["space"]
-    floor.met1(strip.left, min(strip.bottom, bar.bottom + inset), strip.right, max(strip.top, bar.top - inset))
+    # rail links: vdd nearest the RF strap, vss one pitch further in
+    vdd_y = gap[0] if upward else gap[1]
+    vss_y = vdd_y + sense * pitch
+    heads = plan.bias[f"Rgc{side}"][1]
+    rail_head, device_head = (heads["a"], heads["b"]) if upward else (heads["b"], heads["a"])
+    reach = device_head.height() / 2 - floor.half
+    if reach < pitch / 2 - 1e-9:
+        raise ValueError("the bias resistor heads are too short for two links each")
+
+    # Rgc and Rwc share their vdd link; Rbc sits one pitch further in, so each device link lies one pitch apart
+    origin = vdd_y - rail_head.center().y
+    shift = device_head.center().y - rail_head.center().y
+    well_y = vdd_y + shift - sense * reach
+    gate_y = well_y + sense * pitch
+    body_y = gate_y + sense * pitch
+    rows = ((f"Rgc{side}", 0, "g", gate_y, origin, vdd_y), (f"Rwc{side}", 1, "w", well_y, origin, vdd_y),
+            (f"Rbc{side}", 2, "b", body_y, origin + sense * pitch, vss_y))
+
+    # pocket with its gate stub level with gate_y
+    cap_cell, cap_ports = plan.caps
+    stub = cap_ports["g"].center().y
+    if upward:
+        trans = db.DTrans(db.DVector(plan.cap_left - cap_cell.dbbox().left, gate_y - stub))
+    else:
+        trans = db.DTrans(db.DTrans.M0, db.DVector(plan.cap_left - cap_cell.dbbox().left, gate_y + stub))
+    ports, outline = floor.place(plan.caps, trans)
+    if upward:
+        fits = outline.bottom >= plan.rs_out.top + plan.part and outline.top <= plan.top_bar.bottom - plan.part
+    else:
+        fits = outline.top <= plan.rs_out.bottom - plan.part and outline.bottom >= plan.bottom_bar.top + plan.part
+    if not fits:
+        raise ValueError(f"correction pocket {side} does not fit between the series array and the tap bar")
+
+    # bias resistors, device heads linked on met3 to the pocket's ports
+    cluster = db.DBox()
+    vdd_x = []
+    for device, slot, port, y, bottom, rail_y in rows:
+        placed, box = floor.place(plan.bias[device], db.DTrans(db.DVector(plan.cap_slots[slot], bottom)))
+        cluster += box
+        x = placed["a"].center().x
+        strip = ports[port]
+        target = strip.left + floor.half if port == "g" else strip.center().x
+        floor.landing(x, y)
+        floor.landing(target, y)
+        floor.link(x, target, y)
+        floor.landing(x, rail_y)
+        if rail_y == vdd_y:
+            vdd_x.append(x)
+        else:
+            _to_rail(plan, "vss", x, rail_y)
+    _to_rail(plan, "vdd", max(vdd_x), vdd_y)
+    floor.box(plan.bias_marker, cluster)
+
+    # plates: Cx onto the arm's RF strap, Cy onto the switch net
+    rf_plate, switch_plate = ports["x"], ports["y"]
+    for plate in (rf_plate, switch_plate):
+        floor.stack(plate, "met1")
+    _jog(plan, rf_plate, rf_strap)
+    _jog(plan, switch_plate, db.DBox(plan.pocket_x, min(switch_strap.bottom, switch_drain.bottom), switch_strap.right,
+                                     max(switch_strap.top, switch_drain.top)))
+
+
+def _jog(plan, plate, wire):
+    """met4 and met5 from the right end of an RF wire across to a plate, one met5 width tall."""
+    wide = plan.metals["met5"]["width"]
+    low = min(plate.bottom, max(wire.bottom, min(plate.top, wire.top) - wide))
+    high = max(plate.top, min(wire.top, max(plate.bottom, wire.bottom) + wide))
+    plan.floor.rf(db.DBox(wire.right - wide, low, plate.right, high))
 
 
 def _ports(plan):

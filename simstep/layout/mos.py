@@ -53,10 +53,14 @@ def _fingers(cell, kit, finger, nf, l, strap_top):
     column = max(row + 2 * rules["licon_to_gate"], rules["poly_space"])
     end_column = max(column, rules["diff_endcap"])
     pitch = column + l
-    strap = draw.snap(min(pitch - met1["space"], column + 2 * mcon["above_all"]), grid)
     narrowest = mcon["size"] + 2 * mcon["above_all"]
     if strap_top != "met1":
         narrowest = max(narrowest, via1["size"] + 2 * via1["below_all"])
+
+    # straps only as wide as their cuts need, where the tiler asks for narrow ones; an even number of grid steps
+    # keeps both edges on the grid around the column's centre
+    chosen = max(narrowest, min(column + 2 * mcon["above_all"], kit["rules"]["tiler"]["column_strap"]))
+    strap = draw.snap(min(pitch - met1["space"], chosen), 2 * grid)
     if strap < narrowest - 1e-9:
         raise ValueError(f"column straps of {strap} um cannot hold their cuts")
     right = round(2 * end_column + (nf - 1) * column + nf * l, 6)
@@ -281,38 +285,78 @@ def _draw_switch(cell, kit, finger, nf, l):
     return {"d": drain_bus, "s": source_bus, "g": gate, "b": body, "w": well}
 
 
-# GATE CAPACITOR
+# CORRECTION PAIR
 
-def gate_capacitor(layout, kit, w, l, nf):
-    """nfet with drain and source joined as one plate, body on the substrate; ports plate, g (met1), b (met1)."""
+def capacitor_pair(layout, kit, w, l, nf):
+    """Two gate capacitors back to back in one isolated p-well, gates joined between them; ports x (lower
+    plate), y (upper plate, both met1 pads that hold a via stack), g, b (upper left) and w (lower left) on met1."""
     finger = _finger_width(kit, w, nf, l)
-    name = f"gatecap_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
-    return _build(layout, name, lambda cell: _draw_gate_capacitor(cell, kit, finger, nf, l))
+    name = f"gatecap_pair_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
+    return _build(layout, name, lambda cell: _draw_capacitor_pair(cell, kit, finger, nf, l))
 
 
-def _draw_gate_capacitor(cell, kit, finger, nf, l):
-    rules = kit["rules"]["mos"]
-    mcon = draw.via_rule(kit, "mcon")
-    met1 = kit["rules"]["metal"]["met1"]
+def _capacitor_core(cell, kit, finger, nf, l):
+    """Fingers of one capacitor with every column strapped up to a plate pad; the diffusion starts at (0, 0)."""
     core = _fingers(cell, kit, finger, nf, l, "met1")
     spans = core["spans"]
-
-    # every column up to one plate bus
-    height = max(met1["width"], 2 * mcon["above_end"] + mcon["size"])
+    height = kit["rules"]["tiler"]["landing"]
     top_free = max(span[2] for span in spans)
     bottom_free = min(span[1] for span in spans)
     half = core["strap"] / 2
     gap = _bus_gap(kit, ("met1",), height)
-    plate = db.DBox(spans[0][0] - half, top_free + gap, spans[-1][0] + half, top_free + gap + height)
-    _straps(cell, kit, core, range(nf + 1), bottom_free, plate.top, ("met1",))
-    draw.rect(cell, kit, "met1", plate)
+    core["plate"] = draw.box(cell, kit, "met1", spans[0][0] - half, top_free + gap, spans[-1][0] + half,
+                             top_free + gap + height)
+    _straps(cell, kit, core, range(nf + 1), bottom_free, core["plate"].top, ("met1",))
+    return core
 
-    # substrate tap ring
-    tap_outer = _tap_outline(kit, core)
+
+def _draw_capacitor_pair(cell, kit, finger, nf, l):
+    rules = kit["rules"]["mos"]
+    isolation = kit["isolation"]
+    grid = rules["grid"]
+    mcon = draw.via_rule(kit, "mcon")
+    met1 = kit["rules"]["metal"]["met1"]
+    layout = cell.layout()
+
+    # one core drawn once: the lower one mirrored, the upper one raised until both gate contacts coincide
+    core_cell = layout.create_cell(f"{cell.name}_core")
+    core = _capacitor_core(core_cell, kit, finger, nf, l)
+    rise = -(core["contact"].top + core["contact"].bottom)
+    lower, upper = db.DTrans(db.DTrans.M0), db.DTrans(0, rise)
+    for trans in (lower, upper):
+        cell.insert(db.DCellInstArray(core_cell.cell_index(), trans))
+    diffusion = db.DBox(0, 0, core["right"], core["finger"])
+    draw.rect(cell, kit, "nsdm", draw.grown((lower * diffusion) + (upper * diffusion), rules["implant_enclosure"]))
+
+    # body tap ring around both
+    outline = _tap_outline(kit, core)
+    tap_outer = (lower * outline) + (upper * outline)
     li_ring, tap_width = _tap_ring(cell, kit, tap_outer, "psdm")
+
+    # isolation: p-well hole, deep n-well, n-well ring
+    hole = draw.grown(tap_outer, rules["ptap_to_nwell"])
+    dnwell = draw.grown(hole, isolation["dnwell_grow"])
+    draw.rect(cell, kit, "dnwell", dnwell)
+    pocket = draw.grown(dnwell, isolation["ring_outside"])
+    ring_width = round(isolation["dnwell_grow"] + isolation["ring_outside"], 6)
+    draw.ring(cell, kit, "nwell", pocket, ring_width)
+
+    # gate port: met1 from the shared contact out over the left arms
+    contact_met1 = lower * core["gate_met1"]
+    gate = draw.box(cell, kit, "met1", pocket.left, contact_met1.bottom, contact_met1.right, contact_met1.top)
+
+    # body port on the left arm of the tap ring above the gate, well port on the ring's left arm below it
     licon = rules["licon"]
-    arm = db.DBox(li_ring.right - licon, li_ring.bottom + tap_width, li_ring.right, li_ring.top - tap_width)
+    overhang = rules["li_licon_end"] + mcon["above_end"] - rules["tap_licon"]
+    arm = db.DBox(li_ring.left, gate.top + met1["space"] + mcon["above_end"], li_ring.left + licon,
+                  li_ring.top - tap_width)
     body = _tap_strap(cell, kit, arm)
-    gate = draw.box(cell, kit, "met1", tap_outer.left, core["gate_met1"].bottom, core["gate_met1"].right,
-                    core["gate_met1"].top)
-    return {"plate": plate, "g": gate, "b": body}
+    ring_centre = hole.left - ring_width / 2
+    well_tap = db.DBox(draw.snap(ring_centre - tap_width / 2, grid),
+                       draw.snap(pocket.bottom + ring_width, grid, up=True),
+                       draw.snap(ring_centre + tap_width / 2, grid),
+                       -draw.snap(-(gate.bottom - met1["space"] - overhang), grid, up=True))
+    if min(hole.left - well_tap.right, well_tap.left - pocket.left) < rules["nwell_tap"] - 1e-9:
+        raise ValueError("the n-well ring does not hold its tap")
+    well = tap_strip(cell, kit, well_tap, "nsdm")
+    return {"x": lower * core["plate"], "y": upper * core["plate"], "g": gate, "b": body, "w": well}

@@ -28,9 +28,11 @@
 {{ device.bias_resistor("Rbs" ~ side, "bs" ~ side, "vss", "vss", bias.r_body_l) }}
 {{ device.bias_resistor("Rws" ~ side, "ws" ~ side, "vdd", "vss", bias.r_well_l) }}
 {% if cell.correction %}
-{{ device.capacitor("Cx" ~ side, port, "gc" ~ side, "vss", capacitor.w, capacitor.fingers, capacitor.l) }}
-{{ device.capacitor("Cy" ~ side, "p" ~ side, "gc" ~ side, "vss", capacitor.w, capacitor.fingers, capacitor.l) }}
+{{ device.capacitor("Cx" ~ side, port, "gc" ~ side, "bc" ~ side, capacitor.w, capacitor.fingers, capacitor.l) }}
+{{ device.capacitor("Cy" ~ side, "p" ~ side, "gc" ~ side, "bc" ~ side, capacitor.w, capacitor.fingers, capacitor.l) }}
 {{ device.bias_resistor("Rgc" ~ side, "vdd", "gc" ~ side, "vss", bias.r_cap_l) }}
+{{ device.bias_resistor("Rbc" ~ side, "bc" ~ side, "vss", "vss", bias.r_body_l) }}
+{{ device.bias_resistor("Rwc" ~ side, "wc" ~ side, "vdd", "vss", bias.r_well_l) }}
 {% endif %}
 {% endfor %}
 .ends {{ name }}
