@@ -11,6 +11,7 @@ DEVICE = KIT["devices"]["rf_resistor"]
 DESIGN = netlist.load_design(KIT)
 STEP8DB = netlist.cell_netlist(KIT, DESIGN, "step8db")
 DRAWN = arrays.read_arrays(STEP8DB, DEVICE)
+LENGTH = DESIGN["cell"]["step8db"]["segment_l"]
 VOLTS = 0.01
 
 
@@ -110,11 +111,11 @@ def test_empty_array_fails():
 
 
 def test_mixed_lengths_in_a_netlist_fail():
-    text = STEP8DB.replace("XRp2_2_1 rfout p2 vss sky130_fd_pr__res_high_po_5p73 l=4.2",
+    text = STEP8DB.replace(f"XRp2_2_1 rfout p2 vss sky130_fd_pr__res_high_po_5p73 l={LENGTH:g}",
                            "XRp2_2_1 rfout p2 vss sky130_fd_pr__res_high_po_5p73 l=3.9")
     assert text != STEP8DB
     drawn = arrays.read_arrays(text, DEVICE)
-    assert arrays.check_array(drawn["Rp1"].pairs) == 4.2
+    assert arrays.check_array(drawn["Rp1"].pairs) == LENGTH
     with pytest.raises(ValueError, match=r"Rp2_2_1 \(3.9 um\)"):
         arrays.check_array(drawn["Rp2"].pairs)
 
@@ -131,9 +132,10 @@ def test_series_strings_are_read_in_order():
 
 @pytest.mark.parametrize("old, new, message", [
     ("XRs_4_1 na rfout vss", "XRs_4_1 na rfout", "three terminals"),
-    ("res_high_po_5p73 l=4.2\nXRs_3_1", "res_high_po_5p73 l=4.2u\nXRs_3_1", "cannot read the parameter l=4.2u"),
-    ("res_high_po_5p73 l=4.2\nXRs_3_1", "res_high_po_5p73 l=4.2 mult=2\nXRs_3_1", "takes l alone"),
-    ("res_high_po_5p73 l=4.2\nXRs_3_1", "res_high_po_5p73\nXRs_3_1", "takes l alone"),
+    (f"res_high_po_5p73 l={LENGTH:g}\nXRs_3_1", f"res_high_po_5p73 l={LENGTH:g}u\nXRs_3_1",
+     f"cannot read the parameter l={LENGTH:g}u"),
+    (f"res_high_po_5p73 l={LENGTH:g}\nXRs_3_1", f"res_high_po_5p73 l={LENGTH:g} mult=2\nXRs_3_1", "takes l alone"),
+    (f"res_high_po_5p73 l={LENGTH:g}\nXRs_3_1", "res_high_po_5p73\nXRs_3_1", "takes l alone"),
     ("XRs_3_1 na rfout", "XRs_9_1 na rfout", "Rs_3_1 is missing"),
     ("XRs_3_1 na rfout", "XRs_2_1 na rfout", "appears twice"),
     ("XRs_3_1 na rfout", "XRs_3_1 na rfin", "string 3 does not run from na to rfout"),

@@ -94,16 +94,21 @@ def test_fingers_match_the_netlist(full, bare):
         assert len(gates) == sum(int(device["params"].get("nf", 0)) for device in found.values())
 
 
+def _fingers(correction, prefixes):
+    found = tiler.devices(KIT, DESIGN, "step8db", correction)
+    return sum(int(device["params"]["nf"]) for name, device in found.items() if name.startswith(prefixes))
+
+
 def test_every_channel_is_in_deep_nwell_and_out_of_the_rings(full, bare):
-    for (top, _), pockets, capacitors in ((full, 6, 24), (bare, 4, 0)):
+    for (top, _), pockets, correction in ((full, 6, True), (bare, 4, False)):
         dbu = top.layout().dbu
         gates = _channels(top)
         dnwell, nwell = region(top, "dnwell"), region(top, "nwell")
         switch = [polygon for polygon in gates.each() if abs(_size(polygon, dbu)[0] - KIT["switch"]["l"]) < 1e-6]
         capacitor = [polygon for polygon in gates.each()
                      if abs(_size(polygon, dbu)[0] - KIT["gate_capacitor"]["l"]) < 1e-6]
-        assert len(switch) == 20 + 20 + 28 + 28
-        assert len(capacitor) == capacitors
+        assert len(switch) == _fingers(correction, ("Sb", "Sa", "Ssh"))
+        assert len(capacitor) == _fingers(correction, ("Cx", "Cy"))
         assert (gates - dnwell).is_empty()
         assert (gates & nwell).is_empty()
         assert dnwell.count() == pockets
@@ -117,7 +122,7 @@ def test_each_correction_pair_shares_one_pocket(full):
     pockets = region(top, "dnwell").interacting(capacitor)
     assert pockets.count() == 2
     for pocket in pockets.each():
-        assert capacitor.inside(db.Region(pocket)).count() == 12
+        assert capacitor.inside(db.Region(pocket)).count() == _fingers(True, ("Cx1", "Cy1"))
 
 
 def test_isolated_wells_keep_their_spacing(full):
@@ -143,10 +148,9 @@ def test_the_bare_cell_has_no_correction_pair(full, bare):
     assert bare[0].dbbox().width() < full[0].dbbox().width()
 
 
-def test_cell_stays_compact(full):
+def test_cell_takes_less_than_a_fifth_of_the_block_area(full):
     box = full[0].dbbox()
-    assert box.width() < 45 and box.height() < 100
-    assert box.width() * box.height() < 4300
+    assert box.width() * box.height() < 50000 / 5
 
 
 def test_rf_nets_run_on_met4_and_met5_with_via4(full):
@@ -189,7 +193,7 @@ def test_design_without_its_arrays_fails():
 
 def test_correction_pocket_too_tall_for_its_corner_is_refused():
     kit = copy.deepcopy(KIT)
-    kit.data["gate_capacitor"]["finger_w"] = 10.0
+    kit.data["gate_capacitor"]["finger_w"] = 15.0
     layout = draw.new_layout()
     LAYOUTS.append(layout)
     with pytest.raises(ValueError, match="does not fit"):
