@@ -2,7 +2,7 @@
 
 simstep sizes switched step attenuators and compiles them into layouts that pass sign-off. The product is a 5-bit attenuator (0.5, 1, 2, 4 and 8 dB cells, 15.5 dB range, 1 to 3 GHz, 50 Ω) with the same topology on sky130A and ihp-sg13g2. Every cell is a matched pad with a bypass switch, a pad switch in series with the series arm and two shunt arms, each switch an nfet in its own isolated p-well, every RF resistor an array of one unit poly segment.
 
-So far the first cell, step8db on sky130A, is sized, drawn and signed off as a cell. The rest of the block and the second kit are listed in signoff/pending.
+So far the first cell, step8db on sky130A, is drawn and passes DRC, LVS and extraction through `signoff`. Its figures are in doc/step8db_sky130.md. The rest of the block, the sizing tool and the second kit are listed in signoff/pending.
 
 ## Set-up
 
@@ -25,6 +25,10 @@ The project needs these tools of the machine, which `.ci/run` looks for and does
 LVS on both kits is the lvs check of `signoff`, which extracts with Magic and compares with netgen. We do not run ihp-sg13g2's KLayout LVS deck as a second LVS, because the project writes no runner for a check that the sign-off command makes.
 
 Every package that the specification names is installed from PyPI as named (numpy, scipy, scikit-rf, lcapy, jinja2, klayout, pytest). None is substituted.
+
+## Kit characterisation
+
+`simstep characterise --kit sky130` runs ngspice on the kit's models at the three locked corners and writes simstep/kits/sky130_characterisation.toml: the switch's R_ON·W, a deep-triode fit (µnCox and Vth), C_OFF and C_G per um, the C–V of the gate capacitor and straight-line fits of the unit RF segment and the bias resistor. The file is generated and says so. The tests hold R_ON to the fitted triode formula, the inverted gate capacitance to Cox by hand, C_OFF to a transient charge run and every drawn array to ngspice at the three corners.
 
 ## Layout of the repository
 
