@@ -1,0 +1,14 @@
+* Stand-ins for the cell bench: the reference state reflects more than the attenuation state
+.subckt step8db rfin rfout c cb vdd vss
+Rseries rfin rfout r={attenuate ? 52.84448 : 10}
+Cseries rfin rfout {attenuate ? 1e-13 : 1e-18}
+Rshunt1 rfin vss r={attenuate ? 116.1425 : 1e12}
+Rshunt2 rfout vss r={attenuate ? 116.1425 : 1e12}
+.ends step8db
+
+.subckt step8db_nocorr rfin rfout c cb vdd vss
+Rseries rfin rfout r={attenuate ? 52.84448 : 0.001}
+Cseries rfin rfout {attenuate ? 2e-13 : 1e-18}
+Rshunt1 rfin vss r={attenuate ? 116.1425 : 1e12}
+Rshunt2 rfout vss r={attenuate ? 116.1425 : 1e12}
+.ends step8db_nocorr

@@ -1,0 +1,76 @@
+import cmath
+import math
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from simstep.kit import ROOT
+
+CASES = ROOT / "tests/cases/cell_bench"
+Z0 = 50.0
+
+
+def pi_s(series, shunt, frequency, capacitance=0.0):
+    """S21 and S11 of a symmetric pi (series R with C across it, equal shunt R) between 50 ohm ports."""
+    z = 1 / (1 / series + 2j * math.pi * frequency * capacitance)
+    y = 1 / shunt
+    a, b, c = 1 + z * y, z, 2 * y + z * y * y
+    total = 2 * a + b / Z0 + c * Z0
+    return 2 / total, (b / Z0 - c * Z0) / total
+
+
+def expected(cells, frequency):
+    (ref, att), (ref_bare, att_bare) = cells
+    s21r, s11r = pi_s(*ref, frequency)
+    s21a, s11a = pi_s(*att, frequency)
+    bare = pi_s(*att_bare, frequency)[0] / pi_s(*ref_bare, frequency)[0]
+    db = lambda x: 20 * math.log10(abs(x))
+    return {"step": db(s21r) - db(s21a), "ref_il": -db(s21r), "phase_step": math.degrees(cmath.phase(s21a / s21r)),
+            "phase_step_nocorr": math.degrees(cmath.phase(bare)), "s11": max(db(s11r), db(s11a))}
+
+
+# (series, shunt, capacitance) of each stand-in state, as in the case files
+OPEN = 1e12
+CASE_CELLS = {
+    "ref_worse": (((10, OPEN, 1e-18), (52.84448, 116.1425, 1e-13)), ((0.001, OPEN, 1e-18), (52.84448, 116.1425, 2e-13))),
+    "att_worse": (((0.001, OPEN, 1e-18), (52.84448, 80, 1e-13)), ((0.001, OPEN, 0.0), (52.84448, 80, 0.0))),
+}
+
+
+def bench(case):
+    if shutil.which("signoff") is None:
+        pytest.fail("the signoff command is not on PATH")
+    done = subprocess.run(["signoff", "sim", f"tests/cases/cell_bench/{case}.toml", "cell", "--corner", "tt", "--schematic"],
+                          capture_output=True, text=True, cwd=ROOT, timeout=300)
+    line = next((line for line in done.stdout.split("\n") if line.startswith("cell tt:")), "")
+    return done.returncode, dict((name, float(value)) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)), done.stdout
+
+
+@pytest.mark.parametrize("case", sorted(CASE_CELLS))
+def test_bench_figures_match_the_two_port_by_hand(case):
+    code, figures, output = bench(case)
+    assert code == 0, output
+    for label, frequency in (("1g", 1e9), ("2g", 2e9), ("3g", 3e9)):
+        hand = expected(CASE_CELLS[case], frequency)
+        for name in ("step", "ref_il", "phase_step", "s11"):
+            assert figures[f"{name}_{label}"] == pytest.approx(hand[name], rel=2e-4, abs=2e-4), f"{name}_{label}"
+    assert figures["phase_step_nocorr_3g"] == pytest.approx(expected(CASE_CELLS[case], 3e9)["phase_step_nocorr"], abs=2e-4)
+
+
+def test_worse_reflection_is_taken_from_either_state():
+    by_state = {}
+    for case in CASE_CELLS:
+        (ref, att), _ = CASE_CELLS[case]
+        s11r, s11a = (20 * math.log10(abs(pi_s(*state, 3e9)[1])) for state in (ref, att))
+        by_state[case] = (s11r, s11a)
+        assert bench(case)[1]["s11_3g"] == pytest.approx(max(s11r, s11a), abs=2e-3)
+    assert by_state["ref_worse"][0] > by_state["ref_worse"][1]
+    assert by_state["att_worse"][1] > by_state["att_worse"][0]
+
+
+def test_bench_without_its_second_cell_prints_no_figure():
+    code, figures, output = bench("no_bare_cell")
+    assert code != 0 and not figures
+    assert "no .subckt step8db_nocorr" in output
