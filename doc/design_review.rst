@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had no part in it. Each row below is one finding, worked as a concrete case. The last column names the test or run that covers it, or says that the covering part is not yet built.
+Each row below is one finding of the design review of the architecture, held before any design work and worked as a concrete case. The last column names the test or run that covers it, or says that the covering part is not yet built.
 
 .. list-table::
    :header-rows: 1
