@@ -2,7 +2,7 @@ import math
 import re
 from dataclasses import dataclass
 
-GROUPS = ("Rs", "Rp1", "Rp2")
+GROUPS = ("Rs", "Rp1", "Rp2", "R1a", "R1b", "R2", "Rb", "Ra1", "Ra2", "Rsh")     # every array prefix of every form
 LENGTH_TOLERANCE = 1e-6     # um, far below the 5 nm grid
 
 

@@ -158,6 +158,88 @@ def test_continuation_lines_are_joined():
     assert arrays.read_arrays(text, DEVICE)["Rs"].pairs == [("Rs_1_1", 4.2)]
 
 
+# EVERY FORM
+
+SHAPES = {
+    "pi": {"series": {"series": 1, "parallel": 3}, "shunt": {"series": 2, "parallel": 1}},
+    "t": {"series": {"series": 2, "parallel": 1}, "shunt": {"series": 1, "parallel": 3}},
+    "bridged_t": {"bridge": {"series": 1, "parallel": 3}, "arm": {"series": 1, "parallel": 2},
+                  "shunt": {"series": 3, "parallel": 1}},
+    "switched_path": {"series": {"series": 1, "parallel": 2}, "shunt": {"series": 3, "parallel": 2}},
+}
+ARRAYS = {
+    "pi": {"Rs": ("na", "rfout", "series"), "Rp1": ("rfin", "p1", "shunt"), "Rp2": ("rfout", "p2", "shunt")},
+    "t": {"R1a": ("na", "m", "series"), "R1b": ("m", "rfout", "series"), "R2": ("m", "p1", "shunt")},
+    "bridged_t": {"Rb": ("na", "rfout", "bridge"), "Ra1": ("na", "m", "arm"), "Ra2": ("m", "rfout", "arm"),
+                  "Rsh": ("m", "p1", "shunt")},
+    "switched_path": {"Rs": ("na", "nb", "series"), "Rp1": ("na", "vss", "shunt"), "Rp2": ("nb", "vss", "shunt")},
+}
+
+
+def form_netlist(form, segment_l=4.2):
+    cell = dict(DESIGN["cell"]["step8db"], form=form, segment_l=segment_l, **copy.deepcopy(SHAPES[form]))
+    if form == "switched_path":
+        for key in ("w_shunt", "correction", "correction_w"):
+            del cell[key]
+    return netlist.cell_netlist(KIT, dict(DESIGN, cell={"cell": cell}), "cell")
+
+
+def test_groups_are_the_array_prefixes_of_every_form():
+    assert set(arrays.GROUPS) == {prefix for form in netlist.FORMS.values() for prefix, *_ in form.arrays}
+    assert set(arrays.GROUPS) == {prefix for prefixes in ARRAYS.values() for prefix in prefixes}
+
+
+@pytest.mark.parametrize("form", sorted(ARRAYS))
+def test_arrays_of_every_form_read_back(form):
+    drawn = arrays.read_arrays(form_netlist(form), DEVICE)
+    assert sorted(drawn) == sorted(ARRAYS[form])
+    for prefix, (start, end, key) in ARRAYS[form].items():
+        shape = SHAPES[form][key]
+        assert (drawn[prefix].series, drawn[prefix].parallel) == (shape["series"], shape["parallel"])
+        assert (drawn[prefix].start, drawn[prefix].end) == (start, end)
+        assert arrays.check_array(drawn[prefix].pairs) == 4.2
+
+
+def test_pi_without_series_array_reads_its_shunt_arrays_alone():
+    cell = dict(DESIGN["cell"]["step8db"], series={"series": 0, "parallel": 0})
+    text = netlist.cell_netlist(KIT, dict(DESIGN, cell={"cell": cell}), "cell")
+    assert sorted(arrays.read_arrays(text, DEVICE)) == ["Rp1", "Rp2"]
+
+
+def test_bridge_is_not_confused_with_the_body_resistors():
+    text = form_netlist("bridged_t")
+    assert "XRbb bb vss vss" in text
+    assert [segment.name for segment in arrays.read_arrays(text, DEVICE)["Rb"].segments] == ["Rb_1_1", "Rb_2_1",
+                                                                                             "Rb_3_1"]
+
+
+@pytest.mark.parametrize("form, old, new, message", [
+    ("t", "XR2_1_1 m p1", "XR3_1_1 m p1", "R3_1_1.*outside the arrays"),
+    ("t", "XR2_2_1 m p1", "XR2_2_1 m m", "R2: string 2 does not run from m to p1"),
+    ("bridged_t", "XRsh_1_2 rsh_1_1 rsh_1_2", "XRsh_1_2 rsh_1_2 rsh_1_2", "Rsh_1_2 does not continue from Rsh_1_1"),
+    ("bridged_t", "XRa2_2_1 m rfout", "XRa2_3_1 m rfout", "Ra2_2_1 is missing"),
+    ("bridged_t", "XRb_3_1 na rfout vss", "XRb_3_1 na rfout", "three terminals"),
+    ("switched_path", "XRp2_2_3 rp2_2_2 vss vss", "XRp2_2_3 rp2_2_2 vss vss vss", "three terminals"),
+    ("switched_path", "XRs_2_1 na nb vss sky130_fd_pr__res_high_po_5p73 l=4.2",
+     "XRs_2_1 na nb vss sky130_fd_pr__res_high_po_5p73 l=4.2 w=5.73", "takes l alone"),
+])
+def test_garbled_arrays_of_every_form_fail(form, old, new, message):
+    text = form_netlist(form)
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        arrays.read_arrays(text.replace(old, new, 1), DEVICE)
+
+
+@pytest.mark.parametrize("form, prefix, segment", [("t", "R2", "R2_2_1"), ("bridged_t", "Rsh", "Rsh_1_3"),
+                                                   ("switched_path", "Rp1", "Rp1_1_2")])
+def test_mixed_lengths_of_every_form_fail(form, prefix, segment):
+    text = form_netlist(form)
+    line = next(line for line in text.splitlines() if line.startswith(f"X{segment} "))
+    drawn = arrays.read_arrays(text.replace(line, line.replace("l=4.2", "l=3.9")), DEVICE)
+    with pytest.raises(ValueError, match=rf"{segment} \(3.9 um\) differ from the array's 4.2 um"):
+        arrays.check_array(drawn[prefix].pairs)
+
+
 # MISSING OR GARBLED TABLE
 
 def test_missing_table_fails(tmp_path):

@@ -14,10 +14,10 @@ METALS = ("met1", "met2", "met3", "met4", "met5")
 LAYOUTS = []
 
 
-def drawn(correction=True, design=DESIGN, name="step8db"):
+def drawn(correction=True, design=DESIGN, kit=KIT, name="step8db"):
     layout = draw.new_layout()
     LAYOUTS.append(layout)
-    top, ports = tiler.draw_cell(layout, KIT, design, name, correction)
+    top, ports = tiler.draw_cell(layout, kit, design, name, correction)
     return top, ports
 
 
@@ -187,17 +187,24 @@ def test_switch_width_off_the_finger_grid_is_refused():
 def test_design_without_its_arrays_fails():
     design = copy.deepcopy(DESIGN)
     del design["cell"]["step8db"]["series"]
-    with pytest.raises(KeyError):
+    with pytest.raises(netlist.DesignError, match="series"):
         drawn(True, design)
 
 
 def test_correction_pocket_too_tall_for_its_corner_is_refused():
     kit = copy.deepcopy(KIT)
-    kit.data["gate_capacitor"]["finger_w"] = 15.0
+    kit.data["gate_capacitor"]["finger_w"] = 27.5
     layout = draw.new_layout()
     LAYOUTS.append(layout)
     with pytest.raises(ValueError, match="does not fit"):
         tiler.draw_cell(layout, kit, DESIGN, "step8db", True)
+
+
+def short_segment_kit():
+    """The kit with its heads rule relaxed, so that segments too short for the rail links reach the tiler."""
+    kit = copy.deepcopy(KIT)
+    kit.data["rf_segment"]["max_head_share"] = 0.95
+    return kit
 
 
 @pytest.mark.parametrize("segment_l", [1.0, 0.5])
@@ -205,7 +212,7 @@ def test_shunt_straps_too_close_for_the_rail_links_are_refused(segment_l):
     design = copy.deepcopy(DESIGN)
     design["cell"]["step8db"]["segment_l"] = segment_l
     with pytest.raises(ValueError, match="no room between the straps"):
-        drawn(True, design)
+        drawn(True, design, short_segment_kit())
 
 
 def test_shunt_straps_just_far_enough_for_the_rail_links_are_drawn():
@@ -214,7 +221,7 @@ def test_shunt_straps_just_far_enough_for_the_rail_links_are_drawn():
     clear = tiler_rules["strap_space"] + tiler_rules["landing"] / 2
     pitch = tiler_rules["landing"] + KIT["rules"]["metal"]["met3"]["space"]
     design["cell"]["step8db"]["segment_l"] = round(2 * clear + pitch, 6)
-    top, _ = drawn(True, design)
+    top, _ = drawn(True, design, short_segment_kit())
     assert top.name == "step8db"
 
 
