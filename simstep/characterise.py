@@ -61,11 +61,20 @@ def gate_steps(vdd):
 
 # DECK
 
+def junction_words(kit, w, nf):
+    """Drain and source areas as the tiler draws them; without them the junction capacitance jumps with solver noise."""
+    from simstep import netlist
+
+    return " ".join(f"{key}={value:g}" for key, value in netlist.junction(kit, w / nf, nf).items())
+
+
 def deck(kit, corner):
     conditions = setup(kit)
-    switch = f"{conditions['switch']} w={conditions['w']:g} l={conditions['l']:g} nf={conditions['nf']}"
+    switch = (f"{conditions['switch']} w={conditions['w']:g} l={conditions['l']:g} nf={conditions['nf']} "
+              + junction_words(kit, conditions["w"], conditions["nf"]))
     capacitor = (f"{conditions['gate_capacitor']} w={conditions['capacitor_w']:g} "
-                 f"l={conditions['capacitor_l']:g} nf={conditions['capacitor_nf']}")
+                 f"l={conditions['capacitor_l']:g} nf={conditions['capacitor_nf']} "
+                 + junction_words(kit, conditions["capacitor_w"], conditions["capacitor_nf"]))
     vdd = corner["vdd"]
     lines = [f"* kit characterisation, {kit.name} at {corner['name']}", *spice.model_header(kit, corner), ""]
 

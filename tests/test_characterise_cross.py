@@ -29,7 +29,8 @@ def test_on_gate_capacitance_per_um_matches_cox_by_hand(table):
 
 
 def off_switch_charge_deck(setup):
-    switch = f"{setup['switch']} w={setup['w']:g} l={setup['l']:g} nf={setup['nf']}"
+    switch = (f"{setup['switch']} w={setup['w']:g} l={setup['l']:g} nf={setup['nf']} "
+              + characterise.junction_words(KIT, setup["w"], setup["nf"]))
     return "\n".join([
         "* off switch, drain ramp",
         *spice.model_header(KIT, TT),
