@@ -36,7 +36,7 @@ Each row below is one finding of the design review of the architecture, held bef
      - A prediction biased 0.1 dB passes a 0.1 dB acceptance and costs 0.27 dB RMS.
      - moderate
      - Stated tolerance 0.05 dB and 0.5 deg per cell, state and corner, and a last pass that re-centres on ngspice.
-     - Sizing acceptance test at three corners: not yet built.
+     - tests/test_acceptance.py holds the prediction of every cell of the sized design to ngspice on its schematic netlist at three corners, both states, 1 to 3 GHz, within 0.05 dB and 0.5 deg; tests/test_verify.py fails a 0.06 dB or 0.6 deg error and passes 0.04 dB or 0.4 deg.
    * - 6
      - A 300 ns switching run with R_gate x10 prints 237 ns for a true 378 ns; a slow tail can print a passing figure.
      - moderate

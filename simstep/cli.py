@@ -1,13 +1,51 @@
 import argparse
+import math
 import sys
+import time
 from pathlib import Path
 
 from simstep import kit as kits
-from simstep import netlist
-from simstep.kit import ROOT
+from simstep import netlist, spice
+from simstep.characterise import TableError
+from simstep.kit import KITS, ROOT
 
 CELLS = {"sky130": [("step8db", True), ("step8db", False)]}
+STEPS = (0.5, 1.0, 2.0, 4.0, 8.0)
+BAND_LIMITS = (0.1e9, 20e9)         # Hz
 
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+# CHECKS
+
+def check_step(text):
+    try:
+        step = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"the step must be a number of dB, not {text!r}") from None
+    if not math.isfinite(step) or step <= 0:
+        raise ValueError(f"the step must be above 0 dB, not {text}")
+    return step
+
+
+def check_band(texts):
+    try:
+        low, high = (float(text) for text in texts)
+    except (TypeError, ValueError):
+        raise ValueError(f"the band must be two frequencies in Hz, not {' '.join(map(str, texts))}") from None
+    for edge in (low, high):
+        if not (math.isfinite(edge) and BAND_LIMITS[0] <= edge <= BAND_LIMITS[1]):
+            raise ValueError(f"the band edge {edge:g} Hz lies outside {BAND_LIMITS[0]:g} to {BAND_LIMITS[1]:g} Hz")
+    if low >= high:
+        raise ValueError(f"the band's low edge {low:g} Hz is not below its high edge {high:g} Hz")
+    return low, high
+
+
+# COMMANDS
 
 def build(arguments):
     kit = kits.load(arguments.kit)
@@ -31,19 +69,139 @@ def characterise(arguments):
         raise ValueError("the characterisation failed")
 
 
+def size(arguments):
+    steps = STEPS if arguments.all else (check_step(arguments.step),)
+    band = check_band(arguments.band)
+    kit = kits.load(arguments.kit, arguments.kit_folder or KITS)
+    from simstep.sizing import design
+
+    start = time.monotonic()
+    folder = Path(arguments.folder) if arguments.folder else ROOT / "build" / "size" / kit.name
+    sized = design.size(kit, steps, band, spice=not arguments.no_spice, folder=folder)
+    print(report(sized))
+    if arguments.all:
+        output = Path(arguments.output) if arguments.output else ROOT / "designs" / f"att5_{kit.name}.toml"
+        design.write(sized, output)
+        print(f"wrote {output}")
+    print(f"sized in {time.monotonic() - start:.1f} s")
+
+
+# REPORT
+
+def _shape(key, shape):
+    if shape["series"] == shape["parallel"] == 0:
+        return f"no {key} array"
+    return f"{key} {shape['series']} in series x {shape['parallel']} in parallel"
+
+
+def report(sized):
+    from simstep.sizing import design
+
+    frequencies = sized.frequencies
+    edges = (frequencies[0], frequencies[2])
+    lines = []
+    for name, cell in sized.design["cell"].items():
+        entry = sized.studies[name]
+        lines += [f"{name}: {entry['reason']}",
+                  "  arrays: " + ", ".join(_shape(key, cell[key]) for key in ("series", "bridge", "arm", "shunt") if key in cell)
+                  + f" of {cell['segment_l']:.3f} um segments",
+                  "  switches: " + ", ".join(f"{key[2:]} {cell[key]:g} um" for key in ("w_bypass", "w_pad", "w_shunt")
+                                             if key in cell)
+                  + (f", correction pair {cell['correction_w']:g} um" if cell.get("correction") else "")]
+        lines.append("  study:   form            step error  step range (dB)  ref loss  phase step   S11")
+        for variant, result in entry["results"].items():
+            worst = result.worst
+            lines.append(f"           {variant:15s} {worst['step_error_db']:7.3f} dB  {worst['step_low_db']:6.3f} to "
+                         f"{worst['step_high_db']:6.3f}  {worst['ref_il_db']:5.2f} dB  {worst['phase_step_deg']:6.2f} deg  "
+                         f"{worst['s11_db']:6.1f} dB" + ("  chosen" if variant == entry["chosen"] else ""))
+        simulated = sized.spice.get(name)
+        lines.append("  corner   GHz   step dB  ref loss dB  phase deg  S11 dB"
+                     + ("   ngspice: step  ref loss  phase   S11" if simulated else ""))
+        for corner, figures in sized.prediction[name].items():
+            for k, frequency in enumerate(frequencies):
+                if frequency not in edges:
+                    continue
+                row = (f"  {corner:8s} {frequency / 1e9:4.2f}  {figures['step_db'][k]:7.3f}  {figures['ref_il_db'][k]:11.3f}  "
+                       f"{figures['phase_step_deg'][k]:9.2f}  {figures['s11_db'][k]:6.1f}")
+                if simulated:
+                    other = simulated[corner]
+                    row += (f"            {other['step_db'][k]:6.3f}  {other['ref_il_db'][k]:8.3f}  "
+                            f"{other['phase_step_deg'][k]:5.2f}  {other['s11_db'][k]:5.1f}")
+                lines.append(row)
+        if name in sized.recentred:
+            moved = sized.recentred[name]
+            lines.append(f"  ngspice re-centring on the step at tt and {frequencies[1] / 1e9:g} GHz, target "
+                         f"{moved.target_db:.3f} dB: " + ", ".join(f"{l:.3f} um {step:.3f} dB" for l, step in moved.trials)
+                         + ("" if moved.reached else " (target not reached)"))
+        if name in sized.comparison:
+            worst_db = max(error["db"] for states in sized.comparison[name].values() for error in states.values())
+            worst_deg = max(error["deg"] for states in sized.comparison[name].values() for error in states.values())
+            lines.append(f"  prediction against ngspice: {worst_db:.3f} dB and {worst_deg:.2f} deg at worst")
+        lines.append("")
+
+    bias = sized.bias
+    lines.append(f"R_gate {bias['r_gate'] / 1e3:.2f} kohm ({bias['r_gate_l']:.3f} um), sized on {bias['node']} "
+                 f"({bias['node_c_ff']:.0f} fF with wiring): settling {bias['settle_ns']:.1f} ns at tt ({bias['transition']}), "
+                 f"{bias['reactance_ratio']:.1f} times the gate reactance at 1 GHz")
+    lines.append(f"  the smallest gate, {bias['least_ratio'][0]}, sees {bias['least_ratio'][1]:.1f} times its reactance at 1 GHz")
+    lines.append(f"R_body, R_well, R_cap {bias['r_body'] / 1e3:.2f} kohm ({bias['r_body_l']:.3f} um)")
+
+    if len(sized.design["cell"]) > 1:
+        lines += ["", "Corner table (step at tt, ss_hot, ff_cold at the band edges; spread against 0.1 dB + 2 % of the step):"]
+        for source, figures in (("model", sized.prediction), ("ngspice", sized.spice)):
+            if not figures:
+                continue
+            for name, row in design.corner_table(figures, frequencies, edges).items():
+                steps = "  ".join(f"{corner} {row['steps'][corner][0]:.3f}/{row['steps'][corner][1]:.3f}" for corner in row["steps"])
+                target = design.spread_target(sized.design["cell"][name]["step_db"])
+                lines.append(f"  {source:8s} {name:10s} {steps}  spread {row['spread']:.3f} dB against {target:.3f}"
+                             + ("" if row["spread"] < target else "  MISSED"))
+            total = design.state31(figures, frequencies, edges)
+            sums = "  ".join(f"{corner} {values[0]:.3f}/{values[1]:.3f}" for corner, values in total["sums"].items())
+            lines.append(f"  {source:8s} state 31   {sums}  spread {total['spread']:.3f} dB against {design.STATE31_TARGET}"
+                         + ("" if total["spread"] < design.STATE31_TARGET else "  MISSED"))
+            least = min(min(values) for values in total["sums"].values())
+            lines.append(f"  {source:8s} state 31 sum at least {least:.3f} dB against the {design.RANGE_DB} dB range"
+                         + ("" if least >= design.RANGE_DB else "  MISSED"))
+    if sized.comparison:
+        lines.append("")
+        if sized.misses:
+            for cell, corner, state, db, deg in sized.misses:
+                lines.append(f"MISS {cell} {corner} {state}: prediction {db:.3f} dB and {deg:.2f} deg from ngspice")
+        else:
+            lines.append("prediction within 0.05 dB and 0.5 deg of ngspice in every cell, state and corner")
+    drawn = sized.design["cell"].get("step8db")
+    if drawn and drawn["form"] != "pi":
+        lines.append(f"note: step8db is a {drawn['form']} cell, which the tiler does not draw")
+    return "\n".join(lines)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="simstep")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser = Parser(prog="simstep")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
     for name, action, text in (("build", build, "write the schematics and layouts of a kit's cells under build/KIT"),
                                ("characterise", characterise, "characterise a kit's switch and resistors with ngspice")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--kit", required=True)
         command.set_defaults(action=action)
+
+    command = commands.add_parser("size", help="size one step, or the five steps of att5 and write designs/att5_KIT.toml")
+    which = command.add_mutually_exclusive_group(required=True)
+    which.add_argument("--step", help="step in dB")
+    which.add_argument("--all", action="store_true", help="size every step of att5 and write the design")
+    command.add_argument("--band", nargs=2, default=["1e9", "3e9"], metavar=("LOW", "HIGH"), help="band edges in Hz")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--no-spice", action="store_true", help="skip the ngspice re-centring pass")
+    command.add_argument("--output", help=argparse.SUPPRESS)
+    command.add_argument("--folder", help=argparse.SUPPRESS)
+    command.add_argument("--kit-folder", help=argparse.SUPPRESS)
+    command.set_defaults(action=size)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)
-    except (kits.KitError, netlist.DesignError, ValueError) as error:
-        print(f"simstep: {error}", file=sys.stderr)
+    except (kits.KitError, ValueError, spice.SpiceError, TableError) as error:
+        print(f"simstep: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,0 +1,177 @@
+import copy
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from simstep import netlist
+from simstep.kit import ROOT
+from simstep.sizing import bias as gates
+from simstep.sizing import model, optimise, recentre, study, verify
+
+Z0 = 50.0
+CORNERS = optimise.CORNERS
+FIGURES = ("step_db", "ref_il_db", "phase_step_deg", "s11_db")
+STUDY_FIGURES = ("step_error_db", "step_low_db", "step_high_db", "step_spread_db", "ref_il_db", "phase_step_deg",
+                 "s11_db")
+BIAS_KEYS = ("r_gate_l", "r_body_l", "r_well_l", "r_cap_l")
+BIAS_VALUES = ("r_gate", "r_body", "r_well", "r_cap", "settle_ns")
+DECIMALS = 4                # of the figures written
+
+
+@dataclass
+class Sized:
+    kit: object
+    band: tuple
+    design: dict
+    studies: dict                                   # {cell: study entry}
+    bias: dict
+    prediction: dict = field(default_factory=dict)  # {cell: {corner: figures}} at the band edges and centre
+    spice: dict = field(default_factory=dict)       # {cell: {corner: figures}} from ngspice, same frequencies
+    comparison: dict = field(default_factory=dict)  # {cell: verify.compare(...)}
+    recentred: dict = field(default_factory=dict)   # {cell: recentre.Recentred}
+    misses: list = field(default_factory=list)
+
+    @property
+    def frequencies(self):
+        return (self.band[0], recentre.centre(self.band), self.band[1])
+
+
+# SIZING
+
+def size(kit, steps, band, spice=True, folder=None, workers=None):
+    """Study, bias and, with spice, the ngspice pass, for every step; the design stays in memory."""
+    folder = Path(folder or ROOT / "build" / "size" / kit.name)
+    table = model.load_table(kit, folder / "supplement")
+    studies = study.study(kit, table, steps, band, workers=workers)
+    cells = {study.cell_name(step): copy.deepcopy(entry["results"][entry["chosen"]].cell)
+             for step, entry in studies.items()}
+
+    # The study runs with the kit's characterisation feeds, so each chosen cell is polished again on the
+    # sized bias, which moves the off switches' capacitance, and the bias is sized once more on the result.
+    sized_bias = gates.size(kit, table, cells)
+    for step, entry in studies.items():
+        refined = optimise.refine(kit, table, entry["results"][entry["chosen"]], band,
+                                  {key: sized_bias[key] for key in BIAS_KEYS})
+        cells[study.cell_name(step)] = copy.deepcopy(refined.cell)
+    sized_bias = gates.size(kit, table, cells)
+    design = {"kit": kit.name, "z0": Z0, "band": [float(band[0]), float(band[1])],
+              "bias": {key: sized_bias[key] for key in BIAS_KEYS}, "cell": cells}
+    sized = Sized(kit, tuple(band), design, {study.cell_name(step): entry for step, entry in studies.items()}, sized_bias)
+
+    for name, cell in cells.items():
+        if spice:
+            target = _predict(kit, table, cell, design["bias"], (recentre.centre(band),))[recentre.TT]["step_db"][0]
+            moved = recentre.recentre(kit, table, design, name, target, band, folder / name)
+            cells[name] = moved.cell
+            sized.recentred[name] = moved
+            sized.spice[name] = moved.figures
+        predicted = model.predict(kit, table, cells[name], corners=CORNERS, frequencies=sized.frequencies,
+                                  bias=design["bias"])
+        sized.prediction[name] = model.figures(predicted)
+        if spice:
+            sized.comparison[name] = verify.compare(predicted, sized.recentred[name].simulated)
+    sized.misses = verify.misses(sized.comparison)
+    return sized
+
+
+def _predict(kit, table, cell, bias, frequencies):
+    return model.figures(model.predict(kit, table, cell, corners=CORNERS, frequencies=frequencies, bias=bias))
+
+
+# CORNER TABLE
+
+spread_target = optimise.spread_target
+
+
+STATE31_TARGET = 0.4        # dB of spread
+RANGE_DB = 15.5
+
+
+def corner_table(figures, frequencies, edges):
+    """Step per corner at the band edges, its spread, and the spread target, of {cell: {corner: figures}}."""
+    picks = [frequencies.index(edge) for edge in edges]
+    rows = {}
+    for name, corners in figures.items():
+        steps = {corner: [corners[corner]["step_db"][k] for k in picks] for corner in corners}
+        values = [value for row in steps.values() for value in row]
+        rows[name] = {"steps": steps, "spread": max(values) - min(values)}
+    return rows
+
+
+def state31(figures, frequencies, edges):
+    """Sum of the cells' steps per corner and band edge, and its spread."""
+    picks = [frequencies.index(edge) for edge in edges]
+    corners = next(iter(figures.values())).keys()
+    sums = {corner: [sum(figures[name][corner]["step_db"][k] for name in figures) for k in picks] for corner in corners}
+    values = [value for row in sums.values() for value in row]
+    return {"sums": sums, "spread": max(values) - min(values)}
+
+
+# DESIGN FILE
+
+def command(kit):
+    return f"simstep size --all --kit {kit.name}"
+
+
+def _value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        if abs(value) >= 1e6:
+            return f"{value:g}".replace("e+0", "e").replace("e+", "e")
+        return repr(float(f"{value:.6g}"))
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {_value(item)}" for key, item in value.items()) + " }"
+    return "[" + ", ".join(_value(float(item)) for item in value) + "]"
+
+
+UNITS = {
+    "r_gate_l": "um of the bias resistor", "r_gate": "ohm at tt", "r_body": "ohm at tt", "r_well": "ohm at tt",
+    "r_cap": "ohm at tt", "settle_ns": "predicted settling at tt", "segment_l": "um of the unit segment body",
+    "w_bypass": "um", "w_pad": "um", "w_shunt": "um", "correction_w": "um of each gate capacitor of the pair",
+}
+
+
+def text(sized):
+    kit, design = sized.kit, sized.design
+    edges = (0, 2)
+    lines = [f"# Generated by `{command(kit)}`. Do not edit by hand.",
+             f"kit = {_value(design['kit'])}", f"z0 = {_value(design['z0'])}", f"band = {_value(design['band'])}", "",
+             "[bias]"]
+    values = {**design["bias"], **{key: round(float(sized.bias[key]), 1) for key in BIAS_VALUES}}
+    for key in BIAS_KEYS + BIAS_VALUES:
+        lines.append(_line(key, values[key]))
+
+    for name, cell in design["cell"].items():
+        lines += ["", f"[cell.{name}]", _line("form", cell["form"]), _line("step_db", float(cell["step_db"])),
+                  _line("chosen", sized.studies[name]["reason"])]
+        for key in netlist.FORMS[cell["form"]].keys:
+            lines.append(_line(key, cell[key]))
+        for variant, result in sized.studies[name]["results"].items():
+            lines += ["", f"[cell.{name}.study.{variant}]"]
+            lines += [_line(key, round(float(result.worst[key]), DECIMALS)) for key in STUDY_FIGURES]
+        for corner, figures in sized.prediction[name].items():
+            lines += ["", f"[cell.{name}.prediction.{corner}]"]
+            lines += [_line(key, [round(float(figures[key][k]), DECIMALS) for k in edges]) for key in FIGURES]
+    return "\n".join(lines) + "\n"
+
+
+def _line(key, value):
+    unit = UNITS.get(key)
+    return f"{key} = {_value(value)}" + (f"  # {unit}" if unit else "")
+
+
+def write(sized, path):
+    """Writes the design through a temporary file, read back before it takes the design's place."""
+    path = Path(path)
+    content = text(sized)
+    tomllib.loads(content)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    spare = path.with_name(path.name + ".new")
+    spare.write_text(content)
+    os.replace(spare, path)

@@ -1,0 +1,172 @@
+import re
+import subprocess
+
+import pytest
+
+from simstep import cli, netlist
+from simstep import kit as kits
+from simstep.kit import KITS, ROOT
+from simstep.sizing import design, optimise
+
+KIT = kits.load("sky130")
+
+
+# BAD INPUT
+
+def bad_runs(tmp_path):
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    (garbled / "sky130.toml").write_text((KITS / "sky130.toml").read_text()[:400] + "\n[switch\nl = \n")
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    return {
+        "zero step": ["--step", "0"],
+        "negative step": ["--step", "-1"],
+        "non-numeric step": ["--step", "abc"],
+        "step not a number": ["--step", "nan"],
+        "band upside down": ["--all", "--band", "3e9", "1e9"],
+        "band below 0.1 GHz": ["--all", "--band", "0.09e9", "3e9"],
+        "band above 20 GHz": ["--all", "--band", "1e9", "21e9"],
+        "non-numeric band": ["--all", "--band", "1e9", "high"],
+        "kit nokit": ["--all", "--kit", "nokit"],
+        "missing kit file": ["--all", "--kit-folder", str(empty)],
+        "garbled kit file": ["--all", "--kit-folder", str(garbled)],
+    }
+
+
+CASES = ["zero step", "negative step", "non-numeric step", "step not a number", "band upside down",
+         "band below 0.1 GHz", "band above 20 GHz", "non-numeric band", "kit nokit", "missing kit file",
+         "garbled kit file"]
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_bad_input_gives_one_line_and_writes_no_design(case, tmp_path, capsys):
+    arguments = bad_runs(tmp_path)[case]
+    output = tmp_path / "att5_sky130.toml"
+    if "--kit" not in arguments:
+        arguments = arguments + ["--kit", "sky130"]
+    code = cli.main(["size", *arguments, "--output", str(output), "--folder", str(tmp_path / "runs")])
+    captured = capsys.readouterr()
+    assert code != 0
+    lines = captured.err.strip().split("\n")
+    assert len(lines) == 1 and lines[0].startswith("simstep: "), captured.err
+    assert not output.exists()
+    assert not (tmp_path / "runs").exists()
+
+
+def test_bad_input_from_the_command_line_exits_non_zero(tmp_path):
+    output = tmp_path / "att5_sky130.toml"
+    done = subprocess.run([str(ROOT / ".venv/bin/simstep"), "size", "--step", "-2", "--kit", "sky130",
+                           "--output", str(output)], capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert len(done.stderr.strip().split("\n")) == 1
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("band", [("0.1e9", "20e9"), ("1e9", "3e9"), ("1e9", "1.001e9")])
+def test_band_just_inside_its_limits_passes(band):
+    assert cli.check_band(band) == (float(band[0]), float(band[1]))
+
+
+@pytest.mark.parametrize("band", [("0.0999e9", "3e9"), ("1e9", "20.01e9"), ("2e9", "2e9")])
+def test_band_just_outside_its_limits_fails(band):
+    with pytest.raises(ValueError):
+        cli.check_band(band)
+
+
+@pytest.mark.parametrize("text, step", [("0.001", 0.001), ("8", 8.0), ("0.5", 0.5)])
+def test_step_above_zero_passes(text, step):
+    assert cli.check_step(text) == step
+
+
+def test_other_commands_keep_their_kit_check(capsys):
+    assert cli.main(["build", "--kit", "nokit"]) == 1
+    assert capsys.readouterr().err.count("\n") == 1
+
+
+# DESIGN FILE
+
+CELL = {"form": "pi", "step_db": 8.0, "segment_l": 5.6, "series": {"series": 1, "parallel": 7},
+        "shunt": {"series": 1, "parallel": 4}, "w_bypass": 200.0, "w_pad": 200.0, "w_shunt": 280.0,
+        "correction": True, "correction_w": 55.0}
+PATH = {"form": "switched_path", "step_db": 1.0, "segment_l": 9.0, "series": {"series": 1, "parallel": 16},
+        "shunt": {"series": 4, "parallel": 1}, "w_bypass": 200.0, "w_pad": 200.0}
+
+
+def fake_sized():
+    figures = {corner: {"step_db": [8.01, 8.0, 7.99], "ref_il_db": [0.4, 0.45, 0.5], "phase_step_deg": [0.1, 0.2, 0.3],
+                        "s11_db": [-25.0, -22.0, -20.0]} for corner in design.CORNERS}
+    worst = optimise.worst(figures, 8.0)
+    studies = {name: {"results": {cell["form"]: optimise.Sized(cell["form"], cell, figures, worst, 0.1, 10)},
+                      "chosen": cell["form"], "reason": f"{cell['form']}: the only form \"studied\" here."}
+               for name, cell in (("step1db", PATH), ("step8db", CELL))}
+    bias = {"r_gate_l": 6.395, "r_body_l": 2.74, "r_well_l": 2.74, "r_cap_l": 2.74, "r_gate": 46956.2,
+            "r_body": 19997.1, "r_well": 19997.1, "r_cap": 19997.1, "settle_ns": 49.96}
+    content = {"kit": "sky130", "z0": 50.0, "band": [1e9, 3e9],
+               "bias": {key: bias[key] for key in design.BIAS_KEYS}, "cell": {"step1db": PATH, "step8db": CELL}}
+    return design.Sized(KIT, (1e9, 3e9), content, studies, bias, prediction={"step1db": figures, "step8db": figures})
+
+
+def test_design_file_reads_back_through_the_netlister(tmp_path):
+    path = tmp_path / "att5_sky130.toml"
+    design.write(fake_sized(), path)
+    text = path.read_text()
+    assert text.split("\n")[0] == "# Generated by `simstep size --all --kit sky130`. Do not edit by hand."
+    loaded = netlist.load_design(KIT, path)
+    assert loaded["band"] == [1e9, 3e9]
+    assert loaded["bias"]["r_gate_l"] == 6.395 and loaded["bias"]["settle_ns"] == 50.0
+    for name in ("step1db", "step8db"):
+        cell = loaded["cell"][name]
+        assert {key: cell[key] for key in netlist.FORMS[cell["form"]].keys} == \
+            {key: (PATH if name == "step1db" else CELL)[key] for key in netlist.FORMS[cell["form"]].keys}
+        assert cell["chosen"].endswith("here.")
+        assert set(cell["prediction"]) == set(design.CORNERS)
+        assert cell["prediction"]["tt"]["step_db"] == [8.01, 7.99]
+        assert set(cell["study"]) == {cell["form"]}
+        assert f".subckt {name} " in netlist.cell_netlist(KIT, loaded, name)
+
+
+def test_design_file_is_not_left_half_written(tmp_path, monkeypatch):
+    path = tmp_path / "att5_sky130.toml"
+    sized = fake_sized()
+    del sized.prediction["step8db"]
+    with pytest.raises(KeyError):
+        design.write(sized, path)
+    assert not path.exists() and not list(tmp_path.iterdir())
+
+
+# CORNER TABLE
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_corner_table_and_state31_spread_in_either_order(order):
+    low = {"step_db": [3.95, 0.0, 4.02]}
+    high = {"step_db": [4.10, 0.0, 4.04]}
+    corners = {"tt": low, "ss_hot": high} if order == 0 else {"tt": high, "ss_hot": low}
+    rows = design.corner_table({"step4db": corners}, (1e9, 2e9, 3e9), (1e9, 3e9))
+    assert rows["step4db"]["spread"] == pytest.approx(0.15)
+    total = design.state31({"step4db": corners, "step8db": {"tt": {"step_db": [8.0, 0, 8.0]},
+                                                            "ss_hot": {"step_db": [8.0, 0, 8.0]}}},
+                           (1e9, 2e9, 3e9), (1e9, 3e9))
+    assert total["spread"] == pytest.approx(12.10 - 11.95)
+    assert min(min(values) for values in total["sums"].values()) == pytest.approx(11.95)
+
+
+def test_spread_target_by_hand():
+    assert design.spread_target(8.0) == pytest.approx(0.26)
+    assert design.spread_target(0.5) == pytest.approx(0.11)
+
+
+# ONE CELL, END TO END
+
+def test_size_one_cell_prints_its_choice_and_figures(tmp_path, capsys):
+    output = tmp_path / "att5_sky130.toml"
+    code = cli.main(["size", "--step", "8", "--band", "1e9", "3e9", "--kit", "sky130", "--output", str(output),
+                     "--folder", str(tmp_path / "runs")])
+    printed = capsys.readouterr().out
+    assert code == 0
+    assert re.search(r"^step8db: (pi|pi without a series array|T|bridged T|switched path): ", printed, re.M)
+    for label in ("arrays:", "switches:", "R_gate", "R_body, R_well", "prediction against ngspice"):
+        assert label in printed
+    for corner in design.CORNERS:
+        assert len(re.findall(rf"^  {corner} +(1\.00|3\.00) ", printed, re.M)) == 2
+    assert not output.exists()

@@ -1,0 +1,70 @@
+import pytest
+
+from simstep.sizing import optimise, study
+
+
+def sized(variant, error, loss, phase):
+    worst = {"step_error_db": error, "ref_il_db": loss, "phase_step_deg": phase}
+    return optimise.Sized(variant, {"form": variant}, {}, worst, 0.0, 0)
+
+
+def results(*entries):
+    return {entry[0]: sized(*entry) for entry in entries}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_step_error_wins_in_either_order(order):
+    entries = [("pi", 0.08, 0.4, 0.2), ("switched_path", 0.03, 0.9, 2.0)]
+    chosen, reason = study.choose(results(*(entries if order == 0 else entries[::-1])))
+    assert chosen == "switched_path"
+    assert reason.startswith("switched path: least worst-corner step error, 0.030 dB against 0.080 dB for the pi")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_reference_loss_breaks_a_tie_on_step_error_in_either_order(order):
+    entries = [("pi", 0.050, 0.70, 0.1), ("bridged_t", 0.055, 0.45, 1.5), ("t", 0.30, 0.2, 0.0)]
+    chosen, reason = study.choose(results(*(entries if order == 0 else entries[::-1])))
+    assert chosen == "bridged_t"
+    assert "least reference loss" in reason
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_phase_step_breaks_a_tie_on_error_and_loss_in_either_order(order):
+    entries = [("pi", 0.050, 0.500, 0.9), ("bridged_t", 0.052, 0.505, 0.3)]
+    chosen, reason = study.choose(results(*(entries if order == 0 else entries[::-1])))
+    assert chosen == "bridged_t"
+    assert "least phase step" in reason
+
+
+def test_step_error_just_past_the_tie_is_no_tie():
+    chosen, _ = study.choose(results(("pi", 0.050, 0.9, 0.0), ("t", 0.0601, 0.1, 0.0)))
+    assert chosen == "pi"
+    chosen, _ = study.choose(results(("pi", 0.050, 0.9, 0.0), ("t", 0.0599, 0.1, 0.0)))
+    assert chosen == "t"
+
+
+def test_choice_from_no_form_fails():
+    with pytest.raises(optimise.SizingError):
+        study.choose({})
+
+
+@pytest.mark.parametrize("step, name", [(0.5, "step0p5db"), (1.0, "step1db"), (2, "step2db"), (8.0, "step8db")])
+def test_cell_names(step, name):
+    assert study.cell_name(step) == name
+
+
+def test_every_form_is_studied_and_the_correction_pair_used_from_4db(monkeypatch):
+    calls = []
+
+    def fake(kit, table, variant, step_db, band, correction=False, bias=None):
+        calls.append((variant, step_db, correction))
+        return sized(variant, abs(step_db - 4) / 10 + (0.0 if variant == "t" else 0.1), 0.5, 0.1)
+
+    monkeypatch.setattr(optimise, "optimise", fake)
+    found = study.study(None, None, (0.5, 1.0, 2.0, 4.0, 8.0), (1e9, 3e9), workers=1)
+    assert sorted(found) == [0.5, 1.0, 2.0, 4.0, 8.0]
+    for step, entry in found.items():
+        assert list(entry["results"]) == list(optimise.VARIANTS)
+        assert entry["chosen"] == "t"
+    assert {(step, correction) for _, step, correction in calls} == {
+        (0.5, False), (1.0, False), (2.0, False), (4.0, True), (8.0, True)}

@@ -26,6 +26,14 @@ LVS on both kits is the lvs check of `signoff`, which extracts with Magic and co
 
 Every package that the specification names is installed from PyPI as named (numpy, scipy, scikit-rf, lcapy, jinja2, klayout, pytest). None is substituted.
 
+## Sizing
+
+`simstep size --step 8 --band 1e9 3e9 --kit sky130` sizes one cell and prints the chosen form, the drawn arrays, the switch widths, the bias resistors and the predicted step, reference loss, phase step and S11 at each corner and band edge. `simstep size --all --kit sky130` sizes the five cells of att5 and writes designs/att5_sky130.toml, which the netlister and the tiler read. `--no-spice` leaves out the last pass on ngspice.
+
+For each step the tool sizes five forms (pi, pi whose pad switch is the series arm, T, bridged T and switched path) with a bounded, seeded differential-evolution optimiser over the three corners, and keeps the form with the least worst-corner step error. Each cell is predicted as a cascade of ABCD two-ports of the drawn arrays and of the switches and correction pairs, whose small-signal admittances are measured in ngspice per finger count. The last pass runs ngspice on the cell's schematic netlist at the three corners and re-centres the segment length on it.
+
+The tool states its accuracy as 0.05 dB in |S21| and 0.5 deg in phase against ngspice on the schematic netlist, per cell and state, at each corner, from 1 to 3 GHz. tests/test_acceptance.py holds every cell of the sized design to it. The schematic netlist carries the drawn junction areas but none of the layout's wiring, so the extracted cell differs from the prediction by more than this (see doc/step8db_sky130.md).
+
 ## Kit characterisation
 
 `simstep characterise --kit sky130` runs ngspice on the kit's models at the three locked corners and writes simstep/kits/sky130_characterisation.toml: the switch's R_ON·W, a deep-triode fit (µnCox and Vth), C_OFF and C_G per um, the C–V of the gate capacitor and straight-line fits of the unit RF segment and the bias resistor. The file is generated and says so. The tests hold R_ON to the fitted triode formula, the inverted gate capacitance to Cox by hand, C_OFF to a transient charge run and every drawn array to ngspice at the three corners.
