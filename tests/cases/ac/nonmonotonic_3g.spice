@@ -1,0 +1,21 @@
+* Stand-in att5 for the ac bench: exact ladder, state 11 through a 50 ohm and 0.4 pF low-pass that puts it above state 12 from 2.8 GHz
+.subckt att5 rfin rfout c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b vdd vss
+
+* STATE CODE FROM BOTH CONTROL RAILS
+Bcode code vss V = (V(c0) - V(c0b) + 2*(V(c1) - V(c1b)) + 4*(V(c2) - V(c2b)) + 8*(V(c3) - V(c3b))
++ + 16*(V(c4) - V(c4b)))/(2*V(vdd)) + 15.5
+.func at(code, state) = {abs(code - state) < 0.25 ? 1 : 0}
+
+* INPUT MATCH AND INCIDENT WAVE
+Vsense rfin in 0
+Bwave wave vss V = 0.5*(V(rfin) + 50*I(Vsense))
+Rin in vss 40
+
+* LOW-PASS
+Rlag wave lag 50
+Clag lag vss 0.4p
+
+* OUTPUT
+Bout out vss V = 2*pow(10, -(1.5 + 0.5*V(code))/20)*(60 + 50)/100*(at(V(code), 11) ? V(lag) : V(wave))
+Rout out rfout 60
+.ends att5
