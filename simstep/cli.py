@@ -9,7 +9,6 @@ from simstep import netlist, spice
 from simstep.characterise import TableError
 from simstep.kit import KITS, ROOT
 
-CELLS = {"sky130": [("step8db", True), ("step8db", False)]}
 STEPS = (0.5, 1.0, 2.0, 4.0, 8.0)
 BAND_LIMITS = (0.1e9, 20e9)         # Hz
 
@@ -54,11 +53,13 @@ def build(arguments):
 
     views = ROOT / "build" / kit.name / "views"
     views.mkdir(parents=True, exist_ok=True)
-    for name, correction in CELLS[kit.name]:
-        drawn = name if correction else f"{name}_nocorr"
-        (views / f"{drawn}.spice").write_text(netlist.cell_netlist(kit, design, name, correction))
-        tiler.write_gds(kit, design, name, ROOT / "build" / kit.name / f"{drawn}.gds", correction)
-        print(f"built {drawn}")
+    for name, cell in design["cell"].items():
+        # A cell with a correction pair is also drawn without it, for the phase study of the pair
+        for correction in (True, False) if cell.get("correction") else (True,):
+            drawn = name if correction else f"{name}_nocorr"
+            (views / f"{drawn}.spice").write_text(netlist.cell_netlist(kit, design, name, correction))
+            tiler.write_gds(kit, design, name, ROOT / "build" / kit.name / f"{drawn}.gds", correction)
+            print(f"built {drawn}")
 
 
 def characterise(arguments):
@@ -170,9 +171,11 @@ def report(sized):
                 lines.append(f"MISS {cell} {corner} {state}: prediction {db:.3f} dB and {deg:.2f} deg from ngspice")
         else:
             lines.append("prediction within 0.05 dB and 0.5 deg of ngspice in every cell, state and corner")
-    drawn = sized.design["cell"].get("step8db")
-    if drawn and drawn["form"] != "pi":
-        lines.append(f"note: step8db is a {drawn['form']} cell, which the tiler does not draw")
+    if sized.block:
+        lines += ["", "Cell order, rfin to rfout: " + ", ".join(sized.design["order"]),
+                  "  block predicted at its worst corner (schematic, no layout): "
+                  + ", ".join(f"{name} {value:.3f}" if isinstance(value, float) else f"{name} {value}"
+                              for name, value in sized.block.items())]
     return "\n".join(lines)
 
 
