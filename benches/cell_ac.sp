@@ -1,18 +1,24 @@
-* step8db alone: step, reference loss, phase step and S11 with 50 ohm ports
+* step8db alone, and step4db with and without its correction pair, with 50 ohm ports
 
 .param attenuate=0
 
-* CELL WITH ITS CORRECTION PAIR
+* THE 8 DB CELL
 Vsrc src 0 dc 0 ac 1
 Rsrc src in 50
 Rload out 0 50
 Xdut in out c cb vdd 0 step8db
 
-* SAME CELL WITHOUT IT
+* THE 4 DB CELL WITH ITS CORRECTION PAIR
+Vsrcp srcp 0 dc 0 ac 1
+Rsrcp srcp inp 50
+Rloadp outp 0 50
+Xpair inp outp c cb vdd 0 step4db
+
+* THE 4 DB CELL WITHOUT IT
 Vsrcn srcn 0 dc 0 ac 1
 Rsrcn srcn inn 50
 Rloadn outn 0 50
-Xref inn outn c cb vdd 0 step8db_nocorr
+Xbare inn outn c cb vdd 0 step4db_nocorr
 
 Vdd vdd 0 {vdd}
 Vc c 0 {vdd*attenuate}
@@ -33,7 +39,8 @@ let s11a = db(2*ac2.v(in) - 1)
 let step = db(s21r) - db(s21a)
 let loss = -db(s21r)
 let phase = ph(s21a/s21r)
-let phasen = ph((2*ac2.v(outn))/(2*ac1.v(outn)))
+let phasep = ph(ac2.v(outp)/ac1.v(outp))
+let phasen = ph(ac2.v(outn)/ac1.v(outn))
 let s11 = s11r
 let worse = s11a gt s11r
 let s11 = s11r + worse*(s11a - s11r)
@@ -47,13 +54,14 @@ let ref_il_3g = loss[20]
 let phase_step_1g = phase[0]
 let phase_step_2g = phase[10]
 let phase_step_3g = phase[20]
-let phase_step_nocorr_3g = phasen[20]
+let pair_phase_3g = phasep[20]
+let pair_phase_nocorr_3g = phasen[20]
 let s11_1g = s11[0]
 let s11_2g = s11[10]
 let s11_3g = s11[20]
 print step_1g step_2g step_3g
 print ref_il_1g ref_il_2g ref_il_3g
-print phase_step_1g phase_step_2g phase_step_3g phase_step_nocorr_3g
+print phase_step_1g phase_step_2g phase_step_3g pair_phase_3g pair_phase_nocorr_3g
 print s11_1g s11_2g s11_3g
 .endc
 .end

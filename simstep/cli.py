@@ -53,6 +53,8 @@ def build(arguments):
 
     views = ROOT / "build" / kit.name / "views"
     views.mkdir(parents=True, exist_ok=True)
+    for stale in views.glob("*.spice"):
+        stale.unlink()
     for name, cell in design["cell"].items():
         # A cell with a correction pair is also drawn without it, for the phase study of the pair
         for correction in (True, False) if cell.get("correction") else (True,):

@@ -21,21 +21,31 @@ def pi_s(series, shunt, frequency, capacitance=0.0):
     return 2 / total, (b / Z0 - c * Z0) / total
 
 
+def phase_step(states, frequency):
+    ref, att = states
+    return math.degrees(cmath.phase(pi_s(*att, frequency)[0] / pi_s(*ref, frequency)[0]))
+
+
 def expected(cells, frequency):
-    (ref, att), (ref_bare, att_bare) = cells
+    (ref, att), pair, bare = cells
     s21r, s11r = pi_s(*ref, frequency)
     s21a, s11a = pi_s(*att, frequency)
-    bare = pi_s(*att_bare, frequency)[0] / pi_s(*ref_bare, frequency)[0]
     db = lambda x: 20 * math.log10(abs(x))
     return {"step": db(s21r) - db(s21a), "ref_il": -db(s21r), "phase_step": math.degrees(cmath.phase(s21a / s21r)),
-            "phase_step_nocorr": math.degrees(cmath.phase(bare)), "s11": max(db(s11r), db(s11a))}
+            "pair_phase": phase_step(pair, frequency), "pair_phase_nocorr": phase_step(bare, frequency),
+            "s11": max(db(s11r), db(s11a))}
 
 
-# (series, shunt, capacitance) of each stand-in state, as in the case files
+# (series, shunt, capacitance) of the reference and attenuation states of step8db, step4db and step4db_nocorr,
+# as in the case files
 OPEN = 1e12
 CASE_CELLS = {
-    "ref_worse": (((10, OPEN, 1e-18), (52.84448, 116.1425, 1e-13)), ((0.001, OPEN, 1e-18), (52.84448, 116.1425, 2e-13))),
-    "att_worse": (((0.001, OPEN, 1e-18), (52.84448, 80, 1e-13)), ((0.001, OPEN, 0.0), (52.84448, 80, 0.0))),
+    "ref_worse": (((10, OPEN, 1e-18), (52.84448, 116.1425, 1e-13)),
+                  ((0.001, OPEN, 1e-18), (52.84448, 116.1425, 2e-13)),
+                  ((0.001, OPEN, 0.0), (52.84448, 116.1425, 0.0))),
+    "att_worse": (((0.001, OPEN, 1e-18), (52.84448, 80, 1e-13)),
+                  ((0.001, OPEN, 0.0), (52.84448, 80, 3e-13)),
+                  ((0.001, OPEN, 0.0), (52.84448, 80, 0.0))),
 }
 
 
@@ -56,13 +66,16 @@ def test_bench_figures_match_the_two_port_by_hand(case):
         hand = expected(CASE_CELLS[case], frequency)
         for name in ("step", "ref_il", "phase_step", "s11"):
             assert figures[f"{name}_{label}"] == pytest.approx(hand[name], rel=2e-4, abs=2e-4), f"{name}_{label}"
-    assert figures["phase_step_nocorr_3g"] == pytest.approx(expected(CASE_CELLS[case], 3e9)["phase_step_nocorr"], abs=2e-4)
+    hand = expected(CASE_CELLS[case], 3e9)
+    assert figures["pair_phase_3g"] == pytest.approx(hand["pair_phase"], abs=2e-4)
+    assert figures["pair_phase_nocorr_3g"] == pytest.approx(hand["pair_phase_nocorr"], abs=2e-4)
+    assert abs(hand["pair_phase"] - hand["pair_phase_nocorr"]) > 0.1
 
 
 def test_worse_reflection_is_taken_from_either_state():
     by_state = {}
     for case in CASE_CELLS:
-        (ref, att), _ = CASE_CELLS[case]
+        (ref, att), _, _ = CASE_CELLS[case]
         s11r, s11a = (20 * math.log10(abs(pi_s(*state, 3e9)[1])) for state in (ref, att))
         by_state[case] = (s11r, s11a)
         assert bench(case)[1]["s11_3g"] == pytest.approx(max(s11r, s11a), abs=2e-3)
@@ -73,4 +86,4 @@ def test_worse_reflection_is_taken_from_either_state():
 def test_bench_without_its_second_cell_prints_no_figure():
     code, figures, output = bench("no_bare_cell")
     assert code != 0 and not figures
-    assert "no .subckt step8db_nocorr" in output
+    assert "no .subckt step4db_nocorr" in output

@@ -31,7 +31,10 @@ layout = ""
 name = "step8db"
 
 [[cell]]
-name = "step8db_nocorr"
+name = "step4db"
+
+[[cell]]
+name = "step4db_nocorr"
 
 [[bench]]
 name = "cell"

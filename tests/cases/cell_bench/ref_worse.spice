@@ -6,9 +6,15 @@ Rshunt1 rfin vss r={attenuate ? 116.1425 : 1e12}
 Rshunt2 rfout vss r={attenuate ? 116.1425 : 1e12}
 .ends step8db
 
-.subckt step8db_nocorr rfin rfout c cb vdd vss
+.subckt step4db rfin rfout c cb vdd vss
 Rseries rfin rfout r={attenuate ? 52.84448 : 0.001}
 Cseries rfin rfout {attenuate ? 2e-13 : 1e-18}
 Rshunt1 rfin vss r={attenuate ? 116.1425 : 1e12}
 Rshunt2 rfout vss r={attenuate ? 116.1425 : 1e12}
-.ends step8db_nocorr
+.ends step4db
+
+.subckt step4db_nocorr rfin rfout c cb vdd vss
+Rseries rfin rfout r={attenuate ? 52.84448 : 0.001}
+Rshunt1 rfin vss r={attenuate ? 116.1425 : 1e12}
+Rshunt2 rfout vss r={attenuate ? 116.1425 : 1e12}
+.ends step4db_nocorr
