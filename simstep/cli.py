@@ -63,6 +63,14 @@ def build(arguments):
             tiler.write_gds(kit, design, name, ROOT / "build" / kit.name / f"{drawn}.gds", correction)
             print(f"built {drawn}")
 
+    if "order" in design:
+        from simstep.layout import block as tiled_block
+        from simstep.netlist import block as netlisted_block
+
+        (views / "att5.spice").write_text(netlisted_block.att5_netlist(kit, design))
+        tiled_block.write_gds(kit, design, ROOT / "build" / kit.name / "att5.gds")
+        print("built att5")
+
 
 def characterise(arguments):
     kits.load(arguments.kit)

@@ -1,7 +1,4 @@
-# Chosen for the first cell by hand: closed-form pi pad, the rules of the architecture (pad switch as wide as the
-# bypass switch, shunt R_ON at most 3 % of Rp, arrays of one unit segment with heads at most a quarter of it),
-# then the array shape, segment length and correction pair re-centred on the extracted cell's bench at tt.
-# `simstep size --all --kit sky130` will regenerate this file.
+# Frozen copy of the hand-sized pi design of step8db, kept as a test input for the pi netlist and its arrays.
 kit = "sky130"
 z0 = 50.0
 

@@ -1,0 +1,141 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from simstep.layout import cell as cells
+from simstep.layout import draw
+from simstep.netlist.block import chain
+
+TOP = "att5"
+CONTROLS = ("c", "cb")
+SUPPLY = "vdd"
+GROUND = "vss"
+VSS_BAND = 4.0              # um, met1 to met4 ground band under the row
+VDD_BAND = 2.0              # um, met3 supply band under the ground band
+PIN = 1.0                   # um of a control stub labelled at the block's lower edge
+BAND_METALS = ("met1", "met2", "met3", "met4")
+PIECE = 1.0                 # um, least met2 piece kept in the ground band
+
+
+def _box_region(layout, box):
+    return db.Region(box.to_itype(layout.dbu))
+
+
+def _place(top, parts, x, rf_y, grid):
+    """Instance of a drawn cell with its left edge at x and its rfin centred on rf_y."""
+    cell, ports = parts
+    outline = cell.dbbox()
+    shift = db.DVector(draw.snap(x - outline.left, grid), draw.snap(rf_y - ports["rfin"].center().y, grid))
+    trans = db.DTrans(shift)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return {key: trans * box for key, box in ports.items()}, trans * outline
+
+
+def draw_att5(layout, kit, design):
+    """The block att5: the design's cells in order along one row, rfout abutting the next rfin on met4 and met5,
+    a ground band and a supply band under the row, every control brought down to the lower edge.
+    Returns (cell, ports) with each port a DBox on its labelled metal."""
+    stages = chain(design)
+    if layout.cell(TOP) is not None:
+        raise ValueError(f"the layout already holds a cell {TOP}")
+    grid = kit["rules"]["mos"]["grid"]
+    metals = kit["rules"]["metal"]
+    drawn = {name: cells.draw_cell(layout, kit, design, name) for name, *_ in stages}
+    top = layout.create_cell(TOP)
+
+    # ROW
+    rise = max(parts[1]["rfin"].center().y - parts[0].dbbox().bottom for parts in drawn.values())
+    ground_bottom = VDD_BAND + metals["met3"]["wide_space"]
+    ground_top = ground_bottom + VSS_BAND
+    rf_y = draw.snap(ground_top + rise, grid, up=True)
+    placed, outlines = {}, {}
+    x = 0.0
+    for name, *_ in stages:
+        placed[name], outlines[name] = _place(top, drawn[name], x, rf_y, grid)
+        x = outlines[name].right
+    width = x
+    for (name, *_), (after, *_) in zip(stages, stages[1:]):
+        out, into = placed[name]["rfout"], placed[after]["rfin"]
+        if abs(out.right - into.left) > 1e-6 or min(out.top, into.top) - max(out.bottom, into.bottom) <= 0:
+            raise ValueError(f"rfout of {name} and rfin of {after} do not meet")
+
+        # ports of unequal height leave a notch under met5 spacing at the joint; one box over both fills it
+        joint = out + into
+        for metal in ("met4", "met5"):
+            draw.rect(top, kit, metal, joint)
+
+    # CONTROL AND SUPPLY STUBS
+    stubs = {}
+    for name, *_ in stages:
+        for port in (SUPPLY, *CONTROLS):
+            box = placed[name][port]
+            stubs[name, port] = draw.box(top, kit, "met2", box.left, 0, box.right, box.top)
+
+    # GROUND BAND
+    band = db.DBox(0, ground_bottom, width, ground_top)
+    ground = _box_region(layout, band)
+
+    # a riser under each raised cell, inset so that it keeps clear of the RF trunk a neighbour may run on its edge
+    inset = max(metals[metal]["wide_space"] for metal in draw.METALS[1:])
+    for name in outlines:
+        outline = outlines[name]
+        if outline.bottom > ground_top + 1e-9:
+            ground += _box_region(layout, db.DBox(outline.left + inset, ground_top, outline.right - inset,
+                                                  outline.bottom))
+    ground.merge()
+
+    # only met1 meets the cells, on their tap bars; the band's upper metals stop short of the cells, since a cell
+    # may end any of them at its lower edge and a merged band would leave notches or wide-metal spacings there
+    keepout = db.Region()
+    for stub in stubs.values():
+        keepout += _box_region(layout, stub.enlarged(metals["met2"]["wide_space"], 0))
+    layers = {"met1": ground}
+    for metal in BAND_METALS[1:]:
+        clear = metals[metal]["wide_space"]
+        cells_region = db.Region([box.enlarged(clear, clear).to_itype(layout.dbu) for box in outlines.values()])
+        region = ground - cells_region
+        if metal == "met2":
+            region -= keepout
+        layers[metal] = db.Region([polygon for polygon in region.merged().each()
+                                   if min(polygon.bbox().width(), polygon.bbox().height()) * layout.dbu >= PIECE])
+    for metal, region in layers.items():
+        top.shapes(draw.layer(top, kit, metal)).insert(region)
+    for below, above in zip(BAND_METALS, BAND_METALS[1:]):
+        via, _ = draw.via_between(kit, below, above)
+        if not draw.fill(top, kit, via, layers[below] & layers[above]):
+            raise ValueError(f"the ground band holds no {via}; it is too low for the cuts")
+
+    # SUPPLY BAND
+    draw.box(top, kit, "met3", 0, 0, width, VDD_BAND)
+    for (name, port), stub in stubs.items():
+        if port == SUPPLY:
+            draw.via_stack(top, kit, db.DBox(stub.left, 0, stub.right, VDD_BAND), "met2", "met3")
+
+    # PORTS
+    first, last = stages[0][0], stages[-1][0]
+    ports = {
+        "rfin": draw.label(top, kit, "met5", placed[first]["rfin"], "rfin"),
+        "rfout": draw.label(top, kit, "met5", placed[last]["rfout"], "rfout"),
+        GROUND: draw.label(top, kit, "met1", db.DBox(0, band.bottom, VSS_BAND, band.top), GROUND),
+        SUPPLY: draw.label(top, kit, "met3", db.DBox(0, 0, VDD_BAND, VDD_BAND), SUPPLY),
+    }
+    for name, bit, *_ in stages:
+        for port, suffix in zip(CONTROLS, ("", "b")):
+            stub = stubs[name, port]
+            net = f"c{bit}{suffix}"
+            ports[net] = draw.label(top, kit, "met2", db.DBox(stub.left, 0, stub.right, PIN), net)
+    return top, ports
+
+
+def area_um2(top):
+    return top.dbbox().area()
+
+
+def write_gds(kit, design, path):
+    """Draw att5 and write it as GDS."""
+    layout = draw.new_layout()
+    draw_att5(layout, kit, design)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
