@@ -16,12 +16,12 @@ Each row below is one finding of the design review of the architecture, held bef
      - Plain switched pi on sky130A (Ws = 200 um, shunt R_ON at 10 % of Rp): state 31 runs from 14.81 dB (ss_hot) to 16.39 dB (ff_cold) at 2 GHz, so range and 0.3 dB RMS error cannot both hold.
      - serious
      - Every cell is a matched pad with a pad switch in series with its series arm, shunt R_ON at most 3 % of Rp, optimiser over the three corners with range as a constraint, per-cell spread table.
-     - Topology of step8db (pad switch Sa as wide as Sb, shunt R_ON at 2.8 % of its array at tt); its step spreads 0.09 dB over three corners and 1 to 3 GHz after extraction. Sizing tool's corner table and the ac bench on the extracted block: not yet built.
+     - The sizing tool's corner table (every cell inside its spread target but step2db, 0.19 dB against 0.14 dB; state 31 at least 15.67 dB, spread 0.35 dB). The ac bench on the extracted att5 at three corners and 40 samples: range met (15.51 dB worst), RMS error missed (0.64 dB worst).
    * - 2
      - The row measures phi(n) - phi(0); for the 8 dB cell at 3 GHz both the series C_OFF and the shunt C_OFF add (+1.60 deg), and wider shunt switches make it worse. A gate capacitor at 0 V gives a third of its inverted value.
      - serious
      - A capacitance across each Rp array, made of two back-to-back nfets held in inversion from vdd through a high-value resistor, in the 4 dB and 8 dB cells.
-     - Gate capacitor C-V in the kit characterisation, with its inverted value held to Cox by hand; the cell bench prints the 3 GHz phase step after extraction, 0.40 deg with the pair and 10.8 deg without at tt. rms_phase rows: not yet built.
+     - Gate capacitor C-V in the kit characterisation, with its inverted value held to Cox by hand. The cell bench prints step4db's 3 GHz phase step after extraction, +1.54 deg with its pair and +5.86 deg without at tt. The rms_phase rows are measured and missed (6.85 deg worst), because only step4db has a pair.
    * - 3
      - A 0.5 um res_high_po_5p73 segment moves +-33 % over the resistor corners while a 5.5 um one moves +20/-16 %, so arms of different lengths do not track.
      - serious
@@ -31,7 +31,7 @@ Each row below is one finding of the design review of the architecture, held bef
      - 900 single-finger devices take 58 s per 32-state AC sweep and 290 s per 300 ns tran; the benches alone pass 60 minutes.
      - serious
      - One ngspice process per bench, switches with nf fingers, a 25 ps tran step, CI time counted from measured runs.
-     - Extracted device count and bench times in each closing note, CI time on 2 cores.
+     - Extracted att5 holds 451 devices; one ac bench run takes 12.6 s, so the 43 runs of a sign-off fit in CI. Device counts, bench times and the CI time on 2 cores are in each closing note.
    * - 5
      - A prediction biased 0.1 dB passes a 0.1 dB acceptance and costs 0.27 dB RMS.
      - moderate
@@ -46,12 +46,12 @@ Each row below is one finding of the design review of the architecture, held bef
      - At ff_cold every cell's reflection adds in phase in states 23 and 31; the best order reaches -12 dB and S22 is unchecked.
      - moderate
      - Cell order chosen over three corners, target -12 dB on both ports, S22 a stretch row.
-     - The cell bench prints S11 of step8db at three corners. s11 and s22 rows of the ac bench: not yet built.
+     - The order is chosen over the 120 cascades at three corners. After extraction S11 is -11.08 dB and S22 -10.23 dB at worst (ff_cold): both rows met, both short of the -12 dB target.
    * - 8
      - The compiler wrote committed views in place, so a stale view could not be caught.
      - moderate
      - The compiler writes only build/KIT/views/, ``make views`` copies them, ``[[rebuilt]]`` compares.
-     - ``[[rebuilt]]`` on views/sky130/*.spice in every sign-off run. The stale-view test: not yet built.
+     - ``[[rebuilt]]`` on views/sky130/*.spice in every sign-off run. No own test of a stale view, because that check is the sign-off command's.
    * - 9
      - ``parasitics`` defaults to "c", which leaves out the via stacks (about 11.7 ohm from met1 to met5).
      - moderate

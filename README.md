@@ -2,7 +2,7 @@
 
 simstep sizes switched step attenuators and compiles them into layouts that pass sign-off. The product is a 5-bit attenuator (0.5, 1, 2, 4 and 8 dB cells, 15.5 dB range, 1 to 3 GHz, 50 Ω) with the same topology on sky130A and ihp-sg13g2. Every cell is a matched pad with a bypass switch, a pad switch in series with the series arm and two shunt arms, each switch an nfet in its own isolated p-well, every RF resistor an array of one unit poly segment.
 
-So far the first cell, step8db on sky130A, is drawn and passes DRC, LVS and extraction through `signoff`. Its figures are in doc/step8db_sky130.md. The rest of the block, the sizing tool and the second kit are listed in signoff/pending.
+On sky130A the five cells and att5 are sized by `simstep size`, drawn by the tiler and pass DRC, LVS and extraction through `signoff`. After extraction att5 meets the range and S11 rows and misses the monotonic-states, RMS error, RMS phase and reference-loss rows. The figures are in doc/att5_sky130.md, and everything still open, the second kit among it, is listed in signoff/pending.
 
 ## Set-up
 
@@ -52,4 +52,4 @@ The tool states its accuracy as 0.05 dB in |S21| and 0.5 deg in phase against ng
 
 ## Sign-off
 
-`make signoff` builds the cells and runs `signoff run signoff/att5_sky130.toml`. The configuration includes the locked limits, lists step8db and step8db_nocorr (drawn, extracted with `parasitics = "rc"`) and att5 (not drawn yet), and runs the cell bench benches/cell_ac.sp at tt, ss_hot and ff_cold. The cell bench's figures are stretch rows of our own, so they are printed and gate nothing. The open items are in signoff/pending, which CI prints.
+`make signoff` builds the cells and runs `signoff run signoff/att5_sky130.toml`. The configuration includes the locked limits and lists the five cells, step4db_nocorr (step4db without its correction pair) and att5, all drawn and extracted with `parasitics = "rc"`. The ac bench benches/ac.sp runs att5's 32 states in one ngspice process, and its post script benches/ac_post.py prints the figures of the ac rows, at tt, ss_hot and ff_cold and in 40 mismatch samples. The cell bench benches/cell_ac.sp prints step8db alone and the phase step of step4db with and without its pair, as stretch rows of our own that gate nothing. The open items are in signoff/pending, which CI prints.
