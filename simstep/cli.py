@@ -81,6 +81,8 @@ def characterise(arguments):
 
 
 def size(arguments):
+    if arguments.extracted and not arguments.all:
+        raise ValueError("--extracted re-centres the cells of att5 and needs --all")
     steps = STEPS if arguments.all else (check_step(arguments.step),)
     band = check_band(arguments.band)
     kit = kits.load(arguments.kit, arguments.kit_folder or KITS)
@@ -90,9 +92,21 @@ def size(arguments):
     folder = Path(arguments.folder) if arguments.folder else ROOT / "build" / "size" / kit.name
     sized = design.size(kit, steps, band, spice=not arguments.no_spice, folder=folder)
     print(report(sized))
+    results = {}
+    if arguments.all and arguments.extracted:
+        from simstep.sizing import extracted
+
+        for name in sized.design["cell"]:
+            results[name] = extracted.recentre_extracted(kit, sized.design, name, folder / "extracted" / name)
+            sized.design["cell"][name] = results[name].cell
+            print(extracted.summary(name, results[name]))
+        extracted.repredict(kit, sized, results, folder)
     if arguments.all:
         output = Path(arguments.output) if arguments.output else ROOT / "designs" / f"att5_{kit.name}.toml"
-        design.write(sized, output)
+        if results:
+            extracted.write(sized, results, output)
+        else:
+            design.write(sized, output)
         print(f"wrote {output}")
     print(f"sized in {time.monotonic() - start:.1f} s")
 
@@ -205,6 +219,8 @@ def main(argv=None):
     command.add_argument("--band", nargs=2, default=["1e9", "3e9"], metavar=("LOW", "HIGH"), help="band edges in Hz")
     command.add_argument("--kit", required=True)
     command.add_argument("--no-spice", action="store_true", help="skip the ngspice re-centring pass")
+    command.add_argument("--extracted", action="store_true",
+                         help="with --all, re-centre each cell on its extracted layout at tt after the schematic pass")
     command.add_argument("--output", help=argparse.SUPPRESS)
     command.add_argument("--folder", help=argparse.SUPPRESS)
     command.add_argument("--kit-folder", help=argparse.SUPPRESS)
