@@ -35,6 +35,21 @@ At tt the steps of the single bits in the block are 0.641, 1.195, 2.390, 4.008 a
 
 The cell bench prints step8db alone and the correction pair of step4db. At 3 GHz and tt, step4db's phase step is +1.54 deg with its pair and +5.86 deg without it. step8db alone steps 8.36, 8.34 and 8.31 dB at 1, 2 and 3 GHz at tt and loses 0.87 to 0.95 dB in its reference state.
 
+## Attempt 2: cells re-centred on their extracted layouts
+
+`simstep size --all --kit sky130 --extracted` moves each cell's segment length (and step4db's pair) until its extracted step at tt and 2 GHz is the nominal step plus its share of the 0.1 dB range spare. The extracted cells then step 0.548/0.507/0.474, 1.063/1.008/0.943, 2.088/2.013/1.913, 4.089/4.025/4.007 and 8.075/8.056/8.027 dB at 1/2/3 GHz. The block built from them (`signoff sim signoff/att5_sky130.toml ac` in a scratch copy) gave:
+
+| row | tt | ss_hot | ff_cold | 40 samples, worst |
+|---|---|---|---|---|
+| range (dB) | 14.80 | 14.91 | 14.65 | 14.79 |
+| monotonic states | 32 | 32 | 32 | 32 |
+| RMS attenuation error (dB) | 0.371 | 0.297 | 0.469 | 0.381 |
+| RMS phase (deg) | 4.44 | 3.81 | 5.26 | 4.47 |
+| reference loss (dB) | 4.24 | 4.90 | 3.46 | 4.24 |
+| S11 (dB) | -11.75 | -11.03 | -11.27 | -11.74 |
+
+It trades the range row, which attempt 1 meets, for the states row, so the committed design is attempt 1. Every cell's step falls from 1 to 3 GHz, by up to 0.18 dB, and state 31 falls by about 0.5 dB, so no single centring holds both the range at 3 GHz and the RMS error at 1 GHz. The next attempt has to flatten the cells over the band (correction pairs in every cell, smaller switches) before it re-centres them.
+
 ## Extraction and run time
 
 | item | value |
