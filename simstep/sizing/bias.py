@@ -97,11 +97,7 @@ class _Charging(model.SwitchModel):
         y = self.terminal_y("on" if conducting else "off", w_um, frequencies)
         d, g, s, b = range(4)
         if conducting:
-            conductance = self.mu_n_cox * w_um / self.l * (v - self.vth)
-            y[:, d, d] += conductance
-            y[:, s, s] += conductance
-            y[:, d, s] -= conductance
-            y[:, s, d] -= conductance
+            model.add_channel(y, self.mu_n_cox * w_um / self.l * (v - self.vth))
         y[:, g, g] += 1 / r_gate
         y[:, b, b] += 1 / r_body
         return model.y_to_abcd(model.reduce(y, [d, s]))

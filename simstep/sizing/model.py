@@ -77,6 +77,15 @@ def abcd_to_y(abcd):
     return _abcd(d / b, -(a * d - b * c) / b, -1 / b, a / b)
 
 
+def add_channel(y, conductance):
+    """Stamps a channel conductance between drain (0) and source (2) of a 4-terminal admittance array."""
+    d, s = 0, 2
+    y[:, d, d] += conductance
+    y[:, s, s] += conductance
+    y[:, d, s] -= conductance
+    y[:, s, d] -= conductance
+
+
 def y_to_abcd(y):
     y11, y12, y21, y22 = y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1]
     return _abcd(-y22 / y21, -1 / y21, -(y11 * y22 - y12 * y21) / y21, -y11 / y21)
@@ -178,11 +187,7 @@ class SwitchModel:
         y = self.terminal_y("on" if on else "off", w_um, frequencies)
         d, g, s, b = range(4)
         if on:
-            conductance = 1 / self.r_on(w_um)
-            y[:, d, d] += conductance
-            y[:, s, s] += conductance
-            y[:, d, s] -= conductance
-            y[:, s, d] -= conductance
+            add_channel(y, 1 / self.r_on(w_um))
         y[:, g, g] += 1 / r_gate
         y[:, b, b] += 1 / r_body
         return y_to_abcd(reduce(y, [d, s]))

@@ -30,7 +30,7 @@ Every package that the specification names is installed from PyPI as named (nump
 
 `simstep size --step 8 --band 1e9 3e9 --kit sky130` sizes one cell and prints the chosen form, the drawn arrays, the switch widths, the bias resistors and the predicted step, reference loss, phase step and S11 at each corner and band edge. `simstep size --all --kit sky130` sizes the five cells of att5 and writes designs/att5_sky130.toml, which the netlister and the tiler read. `--no-spice` leaves out the last pass on ngspice.
 
-For each step the tool sizes five forms (pi, pi whose pad switch is the series arm, T, bridged T and switched path) with a bounded, seeded differential-evolution optimiser over the three corners, and keeps the form with the least worst-corner step error. Each cell is predicted as a cascade of ABCD two-ports of the drawn arrays and of the switches and correction pairs, whose small-signal admittances are measured in ngspice per finger count. The last pass runs ngspice on the cell's schematic netlist at the three corners and re-centres the segment length on it.
+For each step the tool sizes five forms (pi, pi whose pad switch is the series arm, T, bridged T and switched path) with a bounded, seeded differential-evolution optimiser over the three corners, and keeps the form with the least worst-corner step error. Each cell is predicted as a cascade of ABCD two-ports of the drawn arrays and of the switches and correction pairs, whose small-signal admittances are measured in ngspice per finger count. The last pass runs ngspice on the cell's schematic netlist at the three corners and re-centres the segment length on it. With `--extracted` the tool then draws each cell, extracts it with `signoff extract` and re-centres it on its extracted netlist at tt, recording every trial in the design. The committed design was written without that pass (doc/att5_sky130.md gives both attempts).
 
 The tool states its accuracy as 0.05 dB in |S21| and 0.5 deg in phase against ngspice on the schematic netlist, per cell and state, at each corner, from 1 to 3 GHz. tests/test_acceptance.py holds every cell of the sized design to it. The schematic netlist carries the drawn junction areas but none of the layout's wiring, so the extracted cell differs from the prediction by more than this (see doc/step8db_sky130.md).
 
