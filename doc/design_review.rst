@@ -26,7 +26,7 @@ Each row below is one finding of the design review of the architecture, held bef
      - A 0.5 um res_high_po_5p73 segment moves +-33 % over the resistor corners while a 5.5 um one moves +20/-16 %, so arms of different lengths do not track.
      - serious
      - Every RF resistor of a cell is an integer series and parallel array of one unit segment whose heads are at most a quarter of its value.
-     - tests/test_arrays.py holds each drawn array of step8db to ngspice at three corners and refuses an array of mixed lengths.
+     - tests/test_arrays.py holds every array of every cell of the sized design (and of the frozen pi step8db) to ngspice at three corners within 1 % and refuses an array of mixed lengths.
    * - 4
      - 900 single-finger devices take 58 s per 32-state AC sweep and 290 s per 300 ns tran; the benches alone pass 60 minutes.
      - serious

@@ -22,31 +22,46 @@ def table():
     return characterise.load_table(KIT)
 
 
-@pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
+def measured(arrays_by_name, tmp_path_factory):
     """{corner: {array: ohm}} from one ngspice run per corner, the arrays built from the netlist's own segments."""
     found = {}
 
     def measure(corner_name):
         if corner_name not in found:
             corner = next(corner for corner in KIT.corners() if corner["name"] == corner_name)
-            lines = [f"* step8db arrays at {corner_name}", *spice.model_header(KIT, corner)]
-            for name, array in DRAWN.items():
+            lines = [f"* drawn arrays at {corner_name}", *spice.model_header(KIT, corner)]
+            for name, array in arrays_by_name.items():
                 node = {array.end: "0"}
                 for segment in array.segments:
                     a, b = (node.get(n, f"{name}_{n}") for n in (segment.a, segment.b))
                     lines.append(f"X{name}_{segment.name} {a} {b} 0 {DEVICE} l={segment.l:g}")
                 lines.append(f"v{name} {name}_{array.start} 0 dc {VOLTS}")
             lines += [".control", "op"]
-            for name in DRAWN:
+            for name in arrays_by_name:
                 lines += [f"let r_{name.lower()} = {VOLTS}/(-i(v{name}))", f"print r_{name.lower()}"]
             lines += [".endc", ".end"]
             output = spice.run("\n".join(lines), tmp_path_factory.mktemp(corner_name))
-            values = spice.values(output, [f"r_{name.lower()}" for name in DRAWN])
-            found[corner_name] = {name: values[f"r_{name.lower()}"] for name in DRAWN}
+            values = spice.values(output, [f"r_{name.lower()}" for name in arrays_by_name])
+            found[corner_name] = {name: values[f"r_{name.lower()}"] for name in arrays_by_name}
         return found[corner_name]
 
     return measure
+
+
+# Every array of every cell of the committed, sized design, named CELL_ARRAY
+COMMITTED = netlist.load_design(KIT)
+COMMITTED_DRAWN = {f"{cell}_{name}": array for cell in COMMITTED["cell"]
+                   for name, array in arrays.read_arrays(netlist.cell_netlist(KIT, COMMITTED, cell), DEVICE).items()}
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    return measured(DRAWN, tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def simulated_committed(tmp_path_factory):
+    return measured(COMMITTED_DRAWN, tmp_path_factory)
 
 
 # DRAWN ARRAYS AGAINST NGSPICE
@@ -67,6 +82,14 @@ def test_array_model_holds_to_ngspice(table, simulated, name, corner_name):
     array = DRAWN[name]
     model = arrays.array_ohm(table, corner_name, arrays.check_array(array.pairs), array.series, array.parallel)
     assert model == pytest.approx(simulated(corner_name)[name], rel=0.01)
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+@pytest.mark.parametrize("name", sorted(COMMITTED_DRAWN))
+def test_array_model_of_the_committed_design_holds_to_ngspice(table, simulated_committed, name, corner_name):
+    array = COMMITTED_DRAWN[name]
+    model = arrays.array_ohm(table, corner_name, arrays.check_array(array.pairs), array.series, array.parallel)
+    assert model == pytest.approx(simulated_committed(corner_name)[name], rel=0.01)
 
 
 def test_series_and_parallel_scale_the_segment(table):
