@@ -48,7 +48,22 @@ The cell bench prints step8db alone and the correction pair of step4db. At 3 GHz
 | reference loss (dB) | 4.24 | 4.90 | 3.46 | 4.24 |
 | S11 (dB) | -11.75 | -11.03 | -11.27 | -11.74 |
 
-It trades the range row, which attempt 1 meets, for the states row, so the committed design is attempt 1. Every cell's step falls from 1 to 3 GHz, by up to 0.18 dB, and state 31 falls by about 0.5 dB, so no single centring holds both the range at 3 GHz and the RMS error at 1 GHz. The next attempt has to flatten the cells over the band (correction pairs in every cell, smaller switches) before it re-centres them.
+It trades the range row, which attempt 1 meets, for the states row, so it is not committed. Every cell's step falls from 1 to 3 GHz, by up to 0.18 dB, and state 31 falls by about 0.5 dB, so no single centring holds both the range at 3 GHz and the RMS error at 1 GHz. The next attempt has to flatten the cells over the band (correction pairs in every cell, smaller switches) before it re-centres them.
+
+## Attempt 3: a correction pair in every cell
+
+With the study giving every cell a correction pair where its form has one (every cell but the switched-path step8db), then the extracted pass, the small cells came out with 5 to 10 um pairs and step2db with narrower switches (bypass 70 um). The block built from them (scratch copy, `signoff sim signoff/att5_sky130.toml ac`) gave:
+
+| row | tt | ss_hot | ff_cold | 40 samples, worst |
+|---|---|---|---|---|
+| range (dB) | 15.10 | 15.22 | 14.94 | 15.09 |
+| monotonic states | 32 | 32 | 32 | 32 |
+| RMS attenuation error (dB) | 0.242 | 0.205 | 0.321 | 0.250 |
+| RMS phase (deg) | 2.62 | 2.03 | 3.55 | 2.65 |
+| reference loss (dB) | 5.11 | 5.94 | 4.15 | 5.11 |
+| S11 (dB) | -10.44 | -9.62 | -10.28 | -10.43 |
+
+The pairs bring the phase and the RMS error close to their limits, but they load the line: the range falls below 15.5 dB, S11 passes -10 dB at ss_hot and the loss rises by about 1 dB. Attempt 3 loses two rows that attempt 1 meets, so attempt 1 stays committed. The reference loss is the common limit of all three attempts: the drawn switches extract at about 1.5 times their schematic on-resistance, and the loss must come down (smaller drawn contact resistance, fewer and smaller switches per cell) before the correction pairs can be afforded.
 
 ## Extraction and run time
 
