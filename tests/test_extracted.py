@@ -219,7 +219,11 @@ def test_extraction_without_a_project_fails(tmp_path):
 
 
 def printed(values):
-    return "\n".join(f"{name} = {value}" for name, value in values.items())
+    """The deck's printed S-parameters: the given S21, every other parameter 0.1."""
+    every = {f"{label}{k}{parameter}{part}": 0.1 for label in ("ref", "att") for k in range(3)
+             for parameter in ("s11", "s21", "s12", "s22") for part in ("re", "im")}
+    every.update({name[:-2] + "s21" + name[-2:]: value for name, value in values.items()})
+    return "\n".join(f"{name} = {value}" for name, value in every.items())
 
 
 def test_figures_from_printed_s21():
@@ -234,9 +238,10 @@ def test_figures_from_printed_s21():
 
 def test_figures_with_a_missing_value_fail():
     values = {f"{label}{k}{part}": 0.5 for label in ("ref", "att") for k in range(3) for part in ("re", "im")}
-    del values["att2im"]
+    text = printed(values).replace("att2s21im = 0.5\n", "")
+    assert "att2s21im" not in text
     with pytest.raises(spice.SpiceError):
-        extracted.figures(printed(values))
+        extracted.figures(text)
 
 
 def test_figures_of_a_gain_fail():

@@ -10,9 +10,9 @@ import numpy as np
 
 from simstep import characterise, netlist, spice
 from simstep.sizing import design as designs
+from simstep.sizing import verify
 
 TT = "tt"
-Z0 = 50.0
 FREQUENCIES = (1e9, 2e9, 3e9)
 STEP_AT = 1                 # 2 GHz, where the step is centred
 PHASE_AT = 2                # 3 GHz, where the phase step is centred
@@ -177,42 +177,17 @@ def read_extracted(path, name):
 # AC AT TT
 
 def deck(kit, subcircuit, name, corner, frequencies=FREQUENCIES):
-    """Both states of one extracted cell with 50 ohm ports, driven at rfin."""
-    lines = [f"* {name} extracted, {kit.name} at {corner['name']}", *spice.model_header(kit, corner), "",
-             subcircuit.rstrip(), "",
-             ".param attenuate=0",
-             "Vdd vdd 0 {vdd}",
-             "Vc c 0 {vdd*attenuate}",
-             "Vcb cb 0 {vdd*(1-attenuate)}",
-             "Vsrc src 0 dc 0 ac 1",
-             f"Rsrc src in {Z0:g}",
-             f"Rload out 0 {Z0:g}",
-             f"Xdut in out c cb vdd 0 {name}",
-             ""]
-
-    # Plots ac1, ac2, ... hold the reference state's frequencies, then the attenuation state's.
-    control = []
-    for state in range(len(STATES)):
-        if state:
-            control += [f"alterparam attenuate={state}", "reset"]
-        control += [f"ac lin 1 {f:.12g} {f:.12g}" for f in frequencies]
-    for state, label in enumerate(STATES):
-        for k in range(len(frequencies)):
-            plot = f"ac{state * len(frequencies) + k + 1}"
-            control += [f"let {label}{k}re = real(2*{plot}.v(out))", f"let {label}{k}im = imag(2*{plot}.v(out))",
-                        f"print {label}{k}re {label}{k}im"]
-    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+    """Both states of one extracted cell with 50 ohm ports, the deck of the schematic check."""
+    return verify.two_port_deck(kit, subcircuit, name, corner, frequencies)
 
 
 def figures(output, frequencies=FREQUENCIES):
-    """Step in dB and phase step in degrees at each frequency from the printed S21 of both states."""
-    found = spice.values(output, [f"{label}{k}{part}" for label in STATES for k in range(len(frequencies))
-                                  for part in ("re", "im")])
-    s21 = {label: np.array([complex(found[f"{label}{k}re"], found[f"{label}{k}im"]) for k in range(len(frequencies))])
-           for label in STATES}
+    """Step in dB and phase step in degrees at each frequency from the printed S-parameters of both states."""
+    found = verify.networks(output, frequencies)
+    s21 = {label: found[label].s[:, 1, 0] for label in STATES}
     for label, values in s21.items():
-        if np.any(values == 0) or np.any(np.abs(values) > 1 + 1e-6):
-            raise spice.SpiceError(f"state {label}: an S21 of zero or above 1 in magnitude from a passive cell")
+        if np.any(values == 0):
+            raise spice.SpiceError(f"state {label}: an S21 of zero from a passive cell")
     step = 20 * np.log10(np.abs(s21["ref"])) - 20 * np.log10(np.abs(s21["att"]))
     phase = np.degrees(np.angle(s21["att"] / s21["ref"]))
     return [float(x) for x in step], [float(x) for x in phase]

@@ -33,9 +33,13 @@ def frequencies_of(frequencies):
 # DECK
 
 def deck(kit, design, name, corner, frequencies):
-    """Both states of one cell at one corner, driven from each port in turn with 50 ohm ports."""
+    """Both states of one cell's schematic at one corner, driven from each port in turn with 50 ohm ports."""
+    return two_port_deck(kit, netlist.cell_netlist(kit, design, name), name, corner, frequencies)
+
+
+def two_port_deck(kit, subcircuit, name, corner, frequencies):
+    """Both states of a cell's subcircuit (schematic or extracted) at one corner, driven from each port in turn."""
     frequencies = frequencies_of(frequencies)
-    subcircuit = netlist.cell_netlist(kit, design, name)
     lines = [f"* {name} S-parameters, {kit.name} at {corner['name']}", *spice.model_header(kit, corner), "",
              subcircuit.rstrip(), "",
              ".param attenuate=0",
