@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is one finding of the design review of the architecture, held before any design work and worked as a concrete case. The last column names the test or run that covers it, or says that the covering part is not yet built.
+Each row below is one finding of the design review of the architecture, worked as a concrete case. Findings 1 to 9 were made before any design work, findings 10 to 17 on the first drawn att5 (attempt 1). The failing cases are given as the review worked them. The last column names the test or run of this project that covers each one, or says that the covering part is not yet built. Figures after extraction in that column come from `signoff run signoff/att5_sky130.toml` on commit 4dcf9ab, and schematic figures of the block from `simstep predict` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Each row below is one finding of the design review of the architecture, held bef
      - Plain switched pi on sky130A (Ws = 200 um, shunt R_ON at 10 % of Rp): state 31 runs from 14.81 dB (ss_hot) to 16.39 dB (ff_cold) at 2 GHz, so range and 0.3 dB RMS error cannot both hold.
      - serious
      - Every cell is a matched pad with a pad switch in series with its series arm, shunt R_ON at most 3 % of Rp, optimiser over the three corners with range as a constraint, per-cell spread table.
-     - The sizing tool's corner table (every cell inside its spread target but step2db, 0.19 dB against 0.14 dB; state 31 at least 15.67 dB, spread 0.35 dB). The ac bench on the extracted att5 at three corners and 40 samples: range met (15.51 dB worst), RMS error missed (0.64 dB worst).
+     - The sizing tool's corner table (every cell of the committed design inside its spread target but step2db, 0.19 dB against 0.14 dB). The tool's cascade of the whole block already misses three rows on the schematic at its worst corner (range 15.28 dB, RMS error 0.305 dB, RMS phase 4.07 deg, `simstep predict --kit sky130 --spice tt ss_hot ff_cold`, which ngspice confirms within 0.01 dB and 0.01 deg). The ac bench on the extracted att5 at three corners and 40 samples: range met (15.51 dB worst), RMS error missed (0.64 dB worst).
    * - 2
      - The row measures phi(n) - phi(0); for the 8 dB cell at 3 GHz both the series C_OFF and the shunt C_OFF add (+1.60 deg), and wider shunt switches make it worse. A gate capacitor at 0 V gives a third of its inverted value.
      - serious
@@ -31,12 +31,12 @@ Each row below is one finding of the design review of the architecture, held bef
      - 900 single-finger devices take 58 s per 32-state AC sweep and 290 s per 300 ns tran; the benches alone pass 60 minutes.
      - serious
      - One ngspice process per bench, switches with nf fingers, a 25 ps tran step, CI time counted from measured runs.
-     - Extracted att5 holds 451 devices; one ac bench run takes 12.6 s, so the 43 runs of a sign-off fit in CI. Device counts, bench times and the CI time on 2 cores are in each closing note.
+     - Extracted att5 holds 451 devices; one ac bench run took 12.6 s on one core (median of 3, commit d106bd0), so the 43 runs of a sign-off fit in CI. Device counts, bench times and the CI time on 2 cores are in each closing note.
    * - 5
      - A prediction biased 0.1 dB passes a 0.1 dB acceptance and costs 0.27 dB RMS.
      - moderate
      - Stated tolerance 0.05 dB and 0.5 deg per cell, state and corner, and a last pass that re-centres on ngspice.
-     - tests/test_acceptance.py holds the prediction of every cell of the sized design to ngspice on its schematic netlist at three corners, both states, 1 to 3 GHz, within 0.05 dB and 0.5 deg; tests/test_verify.py fails a 0.06 dB or 0.6 deg error and passes 0.04 dB or 0.4 deg.
+     - tests/test_acceptance.py holds the prediction of every cell of the sized design to ngspice on its schematic netlist at three corners, both states, 1 to 3 GHz, within 0.05 dB and 0.5 deg; tests/test_verify.py fails a 0.06 dB or 0.6 deg error and passes 0.04 dB or 0.4 deg. tests/test_block_prediction.py holds the tool's cascade of att5 to ngspice on its schematic at tt in all 32 states within the same S21 tolerance.
    * - 6
      - A 300 ns switching run with R_gate x10 prints 237 ns for a true 378 ns; a slow tail can print a passing figure.
      - moderate
@@ -57,3 +57,43 @@ Each row below is one finding of the design review of the architecture, held bef
      - moderate
      - ``parasitics = "rc"`` for every drawn cell. A second LVS with the KLayout deck on ihp-sg13g2 was also asked for and is not run, because LVS is a check that the sign-off command makes (Magic and netgen on both kits); the README says so.
      - signoff/att5_sky130.toml sets ``parasitics = "rc"`` in its library defaults.
+   * - 10
+     - Magic writes the p-well to deep n-well and deep n-well to substrate junctions of every pocket as area-only capacitors of 120 aF/um2, 314 fF and 471 fF over att5's 19 pockets, where the kit's pw2dn and ps2dn diodes at the drawn area and perimeter give 778 fF and 784 fF at 1.8 V. The schematic netlist has no pocket junction at all: each well node is fed by its bias resistor and touches nothing else. With the kit's diodes in the extracted att5 the range fell from 15.58 to 15.48 dB at tt and the reference loss rose by 0.2 to 0.6 dB.
+     - serious
+     - The kit's diodes in the sizing model's drawn primitives, and a junction bench that replaces Magic's pocket capacitors with the kit's diodes in the extracted att5 and holds the ac rows there.
+     - Not built yet. No simulated netlist carries the kit's pocket junctions, so every ac figure in the documents is without them.
+   * - 11
+     - MOS and poly spread independently, and the sign-off corners pair slow MOS with high resistors, which partly cancel in the cells whose series arm is the pad switch. At slow MOS with low resistors (85 C, supply -10 %) the block's RMS error was 1.34 dB, and at fast MOS with high resistors (-40 C, supply +10 %) its range was 14.69 dB.
+     - serious
+     - The form study, the optimiser and an ac bench of our own at five corners, the three sign-off corners and the two cross corners, held to the same limits.
+     - Not built yet. The tool and the sign-off run see tt, ss_hot and ff_cold only.
+   * - 12
+     - The tool sizes on schematic switches. It predicted a reference loss of 2.16 dB (tt) and 2.85 dB (ss_hot) at 3 GHz, and the extracted block lost 4.18 and 4.86 dB, because the drawn switch has about 1,220 ohm um and 0.52 fF/um against 756 ohm um and 0.35 fF/um on its schematic line.
+     - serious
+     - Drawn primitives (extracted, with the kit's junctions) in the sizing model, a second stated tolerance against the extracted cells, and the block's reference loss in the optimiser's cost.
+     - Not built yet. The tool's stated tolerance covers the schematic netlist only.
+   * - 13
+     - The switched shunt in the 0.5 and 1 dB cells moves with the poly at ss_hot and ff_cold, and the 1 dB cell spreads 0.43 to 0.61 dB on drawn figures (estimate from a lumped two-port).
+     - serious
+     - The switched shunt is not used. The loss levers are wide bypass switches in the small cells, a series-shunt-series bypass for the 8 dB cell, the inner-node capacitance and the block's loss in the optimiser's cost.
+     - The form study has no switched shunt. The series-shunt-series bypass and the loss in the cost are not built yet.
+   * - 14
+     - Five cells each 0.1 dB and 1 deg high in the same sense pass a per-cell tolerance of 0.1 dB and 1 deg and give 0.27 dB and 2.7 deg RMS. Every extracted cell of attempt 1 stepped high at 1 GHz and led at 3 GHz.
+     - serious
+     - The signed mean of the prediction error over the five cells is held to 0.03 dB and 0.3 deg, and the last pass re-centres on the extracted cells at five corners and both band edges.
+     - Not built yet.
+   * - 15
+     - 20 ns of .tran at 25 ps on the extracted att5 took 24 s at tt on one core, so 1 us runs of four transitions at three corners cannot finish in CI.
+     - serious
+     - Runs of at least 300 ns with a drift guard and a fitted-tail guard, the bench's cost per simulated nanosecond measured before it lands, and a merged-finger extracted netlist only where its ac rows agree with Magic's within 0.02 dB and 0.2 deg.
+     - Not built yet (the switching bench).
+   * - 16
+     - Magic names the deep n-well nets itself and splits each into RC pieces, so a junction rewrite keyed on the schematic's well names changes nothing and prints Magic's figures under the junction rows.
+     - serious
+     - The rewrite replaces only body-piece to well-piece and well-piece to vss capacitors, pairs wells to pockets through their bodies, and fails unless it finds one well per drawn pocket and removes exactly Magic's total on those pairs.
+     - Not built yet (the junction bench's tests, with a case that renames the nodes).
+   * - 17
+     - The T with bypassed arms has its two bypass switches in series in the reference path, so it is only about 1.2 times better in R_ON times C_OFF than one bypass across a pi (estimate, 1.37 dB at tt and 2.22 dB at ss_hot at 3 GHz for the cell alone).
+     - minor
+     - No credit in the budget. The form study judges it like any other form.
+     - The form study sizes the T at three corners and records its figures in the design.

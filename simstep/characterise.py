@@ -2,54 +2,22 @@ import argparse
 import math
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from simstep import kit as kits
 from simstep import spice
+from simstep.characterisation import (FIT_BELOW_VDD, FREQUENCY, HELD_VDS, LENGTHS, RESISTORS, VDS, TableError, command,
+                                      load_table, setup, table_path)
+from simstep.junction import junction
 from simstep.kit import ROOT
 
-FINGERS = 10
-VDS = 0.01                  # V across the on switch and the resistors
-FREQUENCY = 2e9             # Hz, off and gate capacitance
 SWEEP_STEP = 0.01           # V, gate sweep of the triode fit
 CV_STEP = 0.1               # V, gate capacitor C-V
-LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
-FIT_LIMIT = 0.10            # relative, fitted against measured R_ON
-
-RESISTORS = ("rf_segment", "bias_resistor")
-
-
-class TableError(Exception):
-    pass
-
-
-def command(kit):
-    return f"python -m simstep.characterise --kit {kit.name}"
-
-
-def setup(kit):
-    """The conditions every corner is measured under, as written at the head of the table."""
-    switch = kit["switch"]
-    capacitor = kit["gate_capacitor"]
-    return {
-        "switch": kit["devices"]["switch"],
-        "w": switch["finger_w"] * FINGERS,
-        "l": switch["l"],
-        "nf": FINGERS,
-        "bias": switch["bias"],
-        "vds": VDS,
-        "frequency": FREQUENCY,
-        "gate_capacitor": kit["devices"]["gate_capacitor"],
-        "capacitor_w": capacitor["w"],
-        "capacitor_l": capacitor["l"],
-        "capacitor_nf": capacitor["fingers"],
-        "rf_segment": kit["devices"]["rf_resistor"],
-        "bias_resistor": kit["devices"]["bias_resistor"],
-        "lengths": list(LENGTHS),
-    }
+FIT_LIMIT = 0.10            # relative, triode law against the held-out R_ON
+LEAST_FIT_POINTS = 5
+SWEEP_FILE = "triode.txt"
 
 
 def gate_steps(vdd):
@@ -63,9 +31,7 @@ def gate_steps(vdd):
 
 def junction_words(kit, w, nf):
     """Drain and source areas as the tiler draws them; without them the junction capacitance jumps with solver noise."""
-    from simstep import netlist
-
-    return " ".join(f"{key}={value:g}" for key, value in netlist.junction(kit, w / nf, nf).items())
+    return " ".join(f"{key}={value:g}" for key, value in junction(kit, w / nf, nf).items())
 
 
 def deck(kit, corner):
@@ -79,10 +45,20 @@ def deck(kit, corner):
     lines = [f"* kit characterisation, {kit.name} at {corner['name']}", *spice.model_header(kit, corner), ""]
 
     lines += [
-        "* ON SWITCH",
+        "* ON SWITCH, SMALL SIGNAL AT VDS = 0",
         f"xon on_d on_g 0 0 {switch}",
-        f"von_d on_d 0 dc {VDS}",
+        "von_d on_d 0 dc 0 ac 1",
         "von_g on_g 0 dc {vdd}",
+        "",
+        "* ON SWITCH, TRIODE SWEEP",
+        f"xsweep sweep_d sweep_g 0 0 {switch}",
+        f"vsweep_d sweep_d 0 dc {VDS}",
+        "vsweep_g sweep_g 0 dc {vdd}",
+        "",
+        "* ON SWITCH AT THE HELD-OUT DRAIN BIAS",
+        f"xheld held_d held_g 0 0 {switch}",
+        f"vheld_d held_d 0 dc {HELD_VDS}",
+        "vheld_g held_g 0 dc {vdd}",
         "",
         "* OFF SWITCH, GATE AND BODY FED THROUGH THE BIAS RESISTANCE",
         f"xoff off_d off_g off_s off_b {switch}",
@@ -111,10 +87,13 @@ def deck(kit, corner):
     # Frequency is a complex vector in an ac plot, so its real part is taken to print real numbers.
     control = [
         "op",
-        f"let r_on = {VDS}/(-i(von_d))",
-        "print r_on",
+        f"let r_held = {HELD_VDS}/(-i(vheld_d))",
+        "print r_held",
         *[f"let {r}{k} = {VDS}/(-i(v{r}{k}))" for r in RESISTORS for k in range(len(LENGTHS))],
         *[f"print {r}{k}" for r in RESISTORS for k in range(len(LENGTHS))],
+        "ac lin 1 1 1",
+        "let r_on = 1/real(-i(von_d))",
+        "print r_on",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
         "let omega = 2*pi*real(frequency)",
         "let c_off = imag(i(voff_s))/omega",
@@ -125,9 +104,9 @@ def deck(kit, corner):
         *[f"print cv{k}" for k in range(len(steps))],
         "set wr_singlescale",
         "set wr_vecnames",
-        f"dc von_g 0 {vdd:g} {SWEEP_STEP:g}",
-        "let id = -i(von_d)",
-        "wrdata triode.txt id",
+        f"dc vsweep_g 0 {vdd:g} {SWEEP_STEP:g}",
+        "let id = -i(vsweep_d)",
+        f"wrdata {SWEEP_FILE} id",
     ]
     return "\n".join(lines + ["", ".control", *control, ".endc", ".end", ""])
 
@@ -136,22 +115,29 @@ def deck(kit, corner):
 
 def measure(kit, corner, folder):
     """One ngspice run of a corner, reduced to its table entry."""
-    conditions = setup(kit)
     folder = Path(folder)
-    output = spice.run(deck(kit, corner), folder, outputs=("triode.txt",))
+    output = spice.run(deck(kit, corner), folder, outputs=(SWEEP_FILE,))
+    return reduce_run(kit, corner, output, folder / SWEEP_FILE)
+
+
+def reduce_run(kit, corner, output, sweep_path):
+    """The table entry of a corner from what ngspice printed and the triode sweep it wrote."""
+    conditions = setup(kit)
     steps = gate_steps(corner["vdd"])
-    names = (["r_on", "c_off", "c_g"] + [f"cv{k}" for k in range(len(steps))]
+    names = (["r_on", "r_held", "c_off", "c_g"] + [f"cv{k}" for k in range(len(steps))]
              + [f"{r}{k}" for r in RESISTORS for k in range(len(LENGTHS))])
     found = spice.values(output, names)
-    sweep = spice.table(folder / "triode.txt", ["v-sweep", "id"])
+    check_positive(corner["name"], found)
+    sweep = spice.table(sweep_path, ["v-sweep", "id"])
 
     w, l = conditions["w"], conditions["l"]
     mu_n_cox, vth = triode_fit(sweep["v-sweep"], sweep["id"], VDS, w, l, corner["vdd"])
     entry = {
         "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
-        "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"),
+        "res": spice.passives(corner)[0], "cap": spice.passives(corner)[1],
         "switch": {
             "r_on_w": found["r_on"] * w,
+            "r_held_w": found["r_held"] * w,
             "mu_n_cox": mu_n_cox,
             "vth": vth,
             "c_off": found["c_off"] * 1e15 / w,
@@ -168,33 +154,48 @@ def measure(kit, corner, folder):
         ohms = [found[f"{resistor}{k}"] for k in range(len(LENGTHS))]
         heads, per_um, residual = line_fit(LENGTHS, ohms)
         entry[resistor] = {"heads": heads, "per_um": per_um, "residual": residual, "l": list(LENGTHS), "ohm": ohms}
-
-    for value, what in ((found["c_off"], "C_OFF"), (found["c_g"], "C_G"), (found["r_on"], "R_ON")):
-        if not value > 0:
-            raise spice.SpiceError(f"{corner['name']}: {what} came out {value:g}, not positive")
     check_fit(entry, conditions)
     return entry
 
 
-def triode_fit(vgs, current, vds, w, l, vdd):
-    """(mu_n*Cox, Vth) of ID = mu_n*Cox*W/L*(VGS - Vth - VDS/2)*VDS.
+def check_positive(corner_name, found):
+    """Refuses a corner whose on resistances or capacitances came out zero, negative or not at all."""
+    for key, what in (("c_off", "C_OFF"), ("c_g", "C_G"), ("r_on", "R_ON"), ("r_held", f"R_ON at {HELD_VDS:g} V")):
+        value = found.get(key, math.nan)
+        if not value > 0:
+            raise spice.SpiceError(f"{corner_name}: {what} came out {value:g}, not positive")
 
-    Vth is the extrapolation of the tangent at the greatest transconductance. The square law
-    cannot follow the mobility roll-off above it, so mu_n*Cox is the effective value at VGS = vdd,
-    where the switch conducts."""
+
+def triode_fit(vgs, current, vds, w, l, vdd, below=FIT_BELOW_VDD):
+    """(mu_n*Cox, Vth) of ID = mu_n*Cox*W/L*(VGS - Vth - VDS/2)*VDS on the sweep short of vdd.
+
+    Vth is the extrapolation of the tangent at the greatest transconductance, and mu_n*Cox the least-squares
+    slope with that Vth over the window `below` vdd. Vth is not fitted in the window as well, because the
+    mobility roll-off there puts the line's intercept below 0 V at tt and ff_cold."""
     vgs = np.asarray(vgs, dtype=float)
     conductance = np.asarray(current, dtype=float) / vds
-    if len(vgs) < 5 or np.any(np.diff(vgs) <= 0) or vgs[-1] < vdd - 1e-6:
-        raise spice.SpiceError(f"the gate sweep does not rise to {vdd:g} V in steps")
+    if vgs.shape != conductance.shape or not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(conductance))):
+        raise spice.SpiceError("the gate sweep holds a column of another length or values that are not numbers")
+    top = vdd - below[1]
+    if len(vgs) < 5 or np.any(np.diff(vgs) <= 0) or vgs[-1] < top - 1e-6:
+        raise spice.SpiceError(f"the gate sweep does not rise to {top:g} V in steps")
+    fitted = vgs <= top + 1e-6
+    vgs, conductance = vgs[fitted], conductance[fitted]
+
     gm = np.gradient(conductance, vgs)
     peak = int(np.argmax(gm))
     if peak in (0, len(vgs) - 1) or gm[peak] <= 0:
         raise spice.SpiceError("the gate sweep has no transconductance peak inside it")
     vth = vgs[peak] - conductance[peak] / gm[peak] - vds / 2
-    overdrive = vdd - vth - vds / 2
-    if overdrive <= 0:
-        raise spice.SpiceError(f"the fitted threshold {vth:.3f} V is above vdd")
-    return float(np.interp(vdd, vgs, conductance) * l / (w * overdrive)), float(vth)
+
+    window = vgs >= vdd - below[0] - 1e-6
+    if window.sum() < LEAST_FIT_POINTS:
+        raise spice.SpiceError(f"the gate sweep has fewer than {LEAST_FIT_POINTS} points from {vdd - below[0]:g} to {top:g} V")
+    overdrive = vgs[window] - vth - vds / 2
+    if not np.all(overdrive > 0):
+        raise spice.SpiceError(f"the fitted threshold {vth:.3f} V reaches into the window from {vdd - below[0]:g} V")
+    slope = float(np.sum(conductance[window] * overdrive) / np.sum(overdrive**2))
+    return slope * l / w, float(vth)
 
 
 def line_fit(lengths, ohms):
@@ -204,20 +205,31 @@ def line_fit(lengths, ohms):
     return float(heads), float(per_um), float(residual)
 
 
-def fitted_r_on(entry, conditions):
-    """R_ON of the switch from the fitted triode numbers at VGS = vdd and VDS near 0."""
+def cross_check(what, value, reference, limit):
+    """Relative error of a figure against an independent reference, refused past the limit."""
+    for number in (value, reference):
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+            raise TableError(f"{what}: {number!r} is not a number")
+    if reference == 0:
+        raise TableError(f"{what}: the reference is zero")
+    error = value / reference - 1
+    if not abs(error) <= limit:
+        raise TableError(f"{what} is {value:.4g} against {reference:.4g} ({error:+.1%}, limit {limit:.0%})")
+    return error
+
+
+def held_r_on_w(entry, conditions):
+    """R_ON*W at VGS = vdd and the held-out VDS by the fitted triode law."""
     switch = entry["switch"]
-    return 1 / (switch["mu_n_cox"] * conditions["w"] / conditions["l"] * (entry["vdd"] - switch["vth"]))
+
+    # The held-out figure is VDS/ID, so it is held to the large-signal form with VDS/2, not to the slope's VDS.
+    return conditions["l"] / (switch["mu_n_cox"] * (entry["vdd"] - switch["vth"] - conditions["held_vds"] / 2))
 
 
 def check_fit(entry, conditions, limit=FIT_LIMIT):
-    measured = entry["switch"]["r_on_w"] / conditions["w"]
-    fitted = fitted_r_on(entry, conditions)
-    error = fitted / measured - 1
-    if not abs(error) <= limit:
-        raise TableError(f"the triode fit gives R_ON {fitted:.4g} ohm against {measured:.4g} measured "
-                         f"({error:+.1%}, limit {limit:.0%})")
-    return error
+    """Relative error of the triode law at the point held out of the fit, VGS = vdd and the second VDS."""
+    return cross_check(f"the triode law's R_ON*W at VGS = vdd and VDS = {conditions['held_vds'] * 1e3:g} mV",
+                       held_r_on_w(entry, conditions), entry["switch"]["r_held_w"], limit)
 
 
 # TABLE
@@ -235,7 +247,9 @@ def _value(value):
 
 
 UNITS = {
-    "r_on_w": "ohm*um, VDS = 10 mV", "mu_n_cox": "A/V^2, effective at VGS = vdd", "vth": "V",
+    "r_on_w": "ohm*um, small-signal at VDS = 0", "r_held_w": "ohm*um, VDS = 50 mV, held out of the fit",
+    "mu_n_cox": "A/V^2, fitted below vdd", "vth": "V", "vds": "V, triode sweep and resistors",
+    "held_vds": "V, on switch held out of the fit", "fit_below_vdd": "V, gate window of the mu_n*Cox fit",
     "c_off": "fF/um, drain to source at 2 GHz", "c_g": "fF/um, on", "c": "fF",
     "c_vdd": "fF, inverted", "c_zero": "fF", "heads": "ohm", "per_um": "ohm/um", "residual": "of the line fit",
     "ohm": "ohm, VDS = 10 mV", "frequency": "Hz", "bias": "ohm, gate and body feed of the off switch",
@@ -261,81 +275,6 @@ def write_table(kit, entries, path):
     Path(path).write_text(text)
 
 
-def table_path(kit):
-    return ROOT / kit["characterisation"]
-
-
-SWITCH_KEYS = ("r_on_w", "mu_n_cox", "vth", "c_off", "c_g")
-CAPACITOR_KEYS = ("c_vdd", "c_zero")
-RESISTOR_KEYS = ("heads", "per_um")
-
-
-def load_table(kit):
-    """The kit's characterisation, checked against its locked corners and its devices."""
-    path = table_path(kit)
-    again = f"run `{command(kit)}`"
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise TableError(f"{path}: no characterisation table; {again}") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{path}: cannot read the characterisation table ({error}); {again}") from None
-
-    def fail(what):
-        raise TableError(f"{path}: {what}; {again}")
-
-    def number(value, where, positive=True):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            fail(f"{where} is not a number")
-        if positive and value <= 0:
-            fail(f"{where} is {value}, not positive")
-        return float(value)
-
-    def numbers(section, keys, where, positive=True):
-        if not isinstance(section, dict):
-            fail(f"{where} is missing")
-        for key in keys:
-            if key not in section:
-                fail(f"{where} has no {key}")
-            number(section[key], f"{where}.{key}", positive)
-
-    if table.get("kit") != kit.name:
-        fail(f"the table is for kit {table.get('kit')}, not {kit.name}")
-    if table.get("setup") != setup(kit):
-        fail("the table was measured on other devices or conditions than the kit now gives")
-
-    corners = table.get("corner")
-    if not isinstance(corners, dict):
-        fail("the table has no corners")
-    for corner in kit.corners():
-        name = corner["name"]
-        entry = corners.get(name)
-        if not isinstance(entry, dict):
-            fail(f"the table has no corner {name}")
-        locked = (corner["process"], float(corner["vdd"]), float(corner["temp"]), corner.get("res", "typ"), corner.get("cap", "typ"))
-        held = tuple(entry.get(key) for key in ("process", "vdd", "temp", "res", "cap"))
-        if held != locked:
-            fail(f"corner {name} was measured at {held}, not at the locked {locked}")
-        numbers(entry.get("switch"), SWITCH_KEYS, f"{name}.switch")
-        numbers(entry.get("gate_capacitor"), CAPACITOR_KEYS, f"{name}.gate_capacitor")
-        curve = entry["gate_capacitor"]
-        if not isinstance(curve.get("vg"), list) or not isinstance(curve.get("c"), list) or len(curve["vg"]) != len(curve["c"]) or len(curve["c"]) < 2:
-            fail(f"{name}.gate_capacitor has no C-V curve of equal lengths")
-        for k, (vg, c) in enumerate(zip(curve["vg"], curve["c"])):
-            number(vg, f"{name}.gate_capacitor.vg[{k}]", positive=False)
-            number(c, f"{name}.gate_capacitor.c[{k}]")
-        for resistor in RESISTORS:
-            numbers(entry.get(resistor), ("per_um",), f"{name}.{resistor}")
-            numbers(entry[resistor], ("heads",), f"{name}.{resistor}", positive=False)
-            points = entry[resistor]
-            if not isinstance(points.get("l"), list) or not isinstance(points.get("ohm"), list) or len(points["l"]) != len(points["ohm"]):
-                fail(f"{name}.{resistor} has no points of equal lengths")
-            for k, (length, ohm) in enumerate(zip(points["l"], points["ohm"])):
-                number(length, f"{name}.{resistor}.l[{k}]")
-                number(ohm, f"{name}.{resistor}.ohm[{k}]")
-    return table
-
-
 # COMMAND
 
 def characterise(kit, folder):
@@ -345,13 +284,16 @@ def characterise(kit, folder):
     return entries
 
 
-def summary(entries):
+def summary(kit, entries):
+    conditions = setup(kit)
     lines = []
     for name, entry in entries.items():
         switch, capacitor = entry["switch"], entry["gate_capacitor"]
         lines.append(f"{name}: R_ON*W {switch['r_on_w']:.1f} ohm*um, mu_n*Cox {switch['mu_n_cox'] * 1e6:.1f} uA/V^2, "
                      f"Vth {switch['vth']:.3f} V, C_OFF {switch['c_off']:.3f} fF/um, C_G {switch['c_g']:.3f} fF/um, "
                      f"C {capacitor['c_vdd']:.1f} fF at vdd and {capacitor['c_zero']:.1f} fF at 0 V")
+        lines.append(f"{name}: triode law at VGS = vdd, VDS = {HELD_VDS * 1e3:g} mV {held_r_on_w(entry, conditions):.1f} "
+                     f"ohm*um against {switch['r_held_w']:.1f} measured ({check_fit(entry, conditions):+.2%})")
         for resistor in RESISTORS:
             line = entry[resistor]
             lines.append(f"{name}: {resistor} {line['heads']:.1f} ohm + {line['per_um']:.1f} ohm/um")
@@ -374,7 +316,7 @@ def main(argv=None):
     except (kits.KitError, spice.SpiceError, TableError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(summary(entries))
+    print(summary(kit, entries))
     print(f"wrote {table_path(kit).relative_to(ROOT)} in {time.monotonic() - start:.1f} s")
     return 0
 

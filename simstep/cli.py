@@ -1,16 +1,25 @@
 import argparse
+import contextlib
 import math
+import os
+import shutil
 import sys
 import time
 from pathlib import Path
 
 from simstep import kit as kits
 from simstep import netlist, spice
-from simstep.characterise import TableError
+from simstep.characterisation import TableError
 from simstep.kit import KITS, ROOT
 
 STEPS = (0.5, 1.0, 2.0, 4.0, 8.0)
+BAND = ("1e9", "3e9")               # Hz
 BAND_LIMITS = (0.1e9, 20e9)         # Hz
+MISSED = 3                          # exit status of a run whose own figures miss a row or target
+
+
+class BuildError(ValueError):
+    pass
 
 
 class Parser(argparse.ArgumentParser):
@@ -44,32 +53,82 @@ def check_band(texts):
     return low, high
 
 
+def check_correction(text):
+    try:
+        step = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"--correction-from must be a number of dB, not {text!r}") from None
+    if not math.isfinite(step) or step < 0:
+        raise ValueError(f"--correction-from must be 0 dB or more, not {text}")
+    return step
+
+
+def known_kits(folder=KITS):
+    return sorted(path.stem for path in Path(folder).glob("*.toml") if "_" not in path.stem)
+
+
 # COMMANDS
 
 def build(arguments):
+    """Every view and GDS is written to a scratch folder beside the target and moved in only when all are built,
+    so a failure leaves the previous build as it was."""
     kit = kits.load(arguments.kit)
-    design = netlist.load_design(kit)
+    design = netlist.load_design(kit, arguments.design)
+    from simstep.layout import block as tiled_block
     from simstep.layout import cell as tiler
+    from simstep.netlist import block as netlisted_block
 
-    views = ROOT / "build" / kit.name / "views"
-    views.mkdir(parents=True, exist_ok=True)
-    for stale in views.glob("*.spice"):
-        stale.unlink()
-    for name, cell in design["cell"].items():
-        # A cell with a correction pair is also drawn without it, for the phase study of the pair
-        for correction in (True, False) if cell.get("correction") else (True,):
-            drawn = name if correction else f"{name}_nocorr"
-            (views / f"{drawn}.spice").write_text(netlist.cell_netlist(kit, design, name, correction))
-            tiler.write_gds(kit, design, name, ROOT / "build" / kit.name / f"{drawn}.gds", correction)
-            print(f"built {drawn}")
+    target = Path(arguments.out) if arguments.out else ROOT / "build" / kit.name
+    origin = f"`simstep build --kit {kit.name} --design {arguments.design}`" if arguments.design else None
+    scratch = target.with_name(target.name + ".partial")
+    views = scratch / "views"
+    kept = f", so {target} is left as it was"
+    shutil.rmtree(scratch, ignore_errors=True)
+    try:
+        with _failing(f"start the build in {scratch}{kept}"):
+            views.mkdir(parents=True)
+            cells = list(design["cell"].items())
+        for name, cell in cells:
+            # A cell with a correction pair is also drawn without it, for the phase study of the pair
+            for correction in (True, False) if cell.get("correction") else (True,):
+                drawn = name if correction else f"{name}_nocorr"
+                with _failing(f"build {drawn}{kept}"):
+                    (views / f"{drawn}.spice").write_text(netlist.cell_netlist(kit, design, name, correction, origin))
+                    tiler.write_gds(kit, design, name, scratch / f"{drawn}.gds", correction)
+                print(f"built {drawn}")
+        if "order" in design:
+            with _failing(f"build att5{kept}"):
+                (views / "att5.spice").write_text(netlisted_block.att5_netlist(kit, design, origin))
+                tiled_block.write_gds(kit, design, scratch / "att5.gds")
+            print("built att5")
+        with _failing(f"move the new views and GDS into {target}"):
+            _install(scratch, target)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
 
-    if "order" in design:
-        from simstep.layout import block as tiled_block
-        from simstep.netlist import block as netlisted_block
 
-        (views / "att5.spice").write_text(netlisted_block.att5_netlist(kit, design))
-        tiled_block.write_gds(kit, design, ROOT / "build" / kit.name / "att5.gds")
-        print("built att5")
+@contextlib.contextmanager
+def _failing(doing):
+    """Any error below becomes one line, because a malformed kit or design can fail anywhere in the tiler."""
+    try:
+        yield
+    except Exception as error:
+        said = str(error) if isinstance(error, (kits.KitError, ValueError)) else f"{type(error).__name__}: {error}"
+        raise BuildError(f"cannot {doing}: {said}") from error
+
+
+def _install(scratch, target):
+    """Moves the new views folder and GDS into the target; its other contents stay."""
+    target.mkdir(parents=True, exist_ok=True)
+    built = {path.name for path in scratch.glob("*.gds")}
+    for name in sorted(built):
+        os.replace(scratch / name, target / name)
+    for stale in target.glob("*.gds"):
+        if stale.name not in built:
+            stale.unlink()
+    if (target / "views").exists():
+        os.replace(target / "views", scratch / "views.old")
+    os.replace(scratch / "views", target / "views")
 
 
 def characterise(arguments):
@@ -85,12 +144,14 @@ def size(arguments):
         raise ValueError("--extracted re-centres the cells of att5 and needs --all")
     steps = STEPS if arguments.all else (check_step(arguments.step),)
     band = check_band(arguments.band)
+    correction_from = check_correction(arguments.correction_from)
     kit = kits.load(arguments.kit, arguments.kit_folder or KITS)
     from simstep.sizing import design
 
+    rows = design.locked_rows(kit) if arguments.all else []
     start = time.monotonic()
     folder = Path(arguments.folder) if arguments.folder else ROOT / "build" / "size" / kit.name
-    sized = design.size(kit, steps, band, spice=not arguments.no_spice, folder=folder)
+    sized = design.size(kit, steps, band, spice=not arguments.no_spice, folder=folder, correction_from=correction_from)
     print(report(sized))
     results = {}
     if arguments.all and arguments.extracted:
@@ -101,14 +162,68 @@ def size(arguments):
             sized.design["cell"][name] = results[name].cell
             print(extracted.summary(name, results[name]))
         extracted.repredict(kit, sized, results, folder)
+    missed = design.shortfalls(sized, rows, results)
     if arguments.all:
         output = Path(arguments.output) if arguments.output else ROOT / "designs" / f"att5_{kit.name}.toml"
         if results:
             extracted.write(sized, results, output)
         else:
             design.write(sized, output)
-        print(f"wrote {output}")
+        print(f"wrote {output}" + (" with the misses below" if missed else ""))
     print(f"sized in {time.monotonic() - start:.1f} s")
+    if missed:
+        print(f"\nMISSED ({len(missed)}): the sizing's own figures miss these locked rows and targets")
+        print("\n".join(f"  {line}" for line in missed))
+        return MISSED
+    return 0
+
+
+def predict(arguments):
+    """The tool's cascade of a design's cells at every sign-off corner, and with --spice ngspice on its schematic."""
+    kit = kits.load(arguments.kit)
+    design = netlist.load_design(kit, arguments.design)
+    from simstep.sizing import block, design as designs, model, optimise, order
+
+    if "order" not in design:
+        raise ValueError("the design has no cell order, so there is no block to predict")
+    folder = Path(arguments.folder) if arguments.folder else ROOT / "build" / "predict" / kit.name
+    table = model.load_table(kit, folder / "supplement")
+    corners = optimise.CORNERS
+    abcd = order.cell_abcd(kit, table, design, corners)
+    figures = {corner: order.block_figures(*order.cascade(abcd, design["order"], corner)) for corner in corners}
+    figures["worst"] = order.worst({corner: figures[corner] for corner in corners})
+    names = list(block.ACCEPT_FIGURES)
+    print(f"{arguments.design or f'designs/att5_{kit.name}.toml'}, order " + ", ".join(design["order"]))
+    print("                 " + " ".join(f"{name:>16s}" for name in names))
+    for source, row in figures.items():
+        print(f"cascade {source:8s} " + " ".join(_cell(row[name]) for name in names))
+
+    missed = []
+    for corner in arguments.spice or ():
+        compared = block.compare(block.predict(kit, table, design, corner),
+                                 block.simulate(kit, design, corner, folder=folder / "block" / corner))
+        print(f"ngspice {corner:8s} " + " ".join(_cell(compared["ngspice"][name]) for name in names))
+        worst = {name: max(values) for name, values in compared["states"].items()}
+        print(f"  largest difference per state at {corner}: S21 {worst['s21_db']:.4f} dB and {worst['s21_deg']:.3f} deg, "
+              f"S11 {worst['s11_db']:.3f} dB, S22 {worst['s22_db']:.3f} dB")
+        missed += [f"{corner} {what}" + ("" if state is None else f" state {state}") + f": {value:.4f} from ngspice"
+                   for what, state, value in block.misses(compared)]
+
+    rows = designs.locked_rows(kit)
+    missed += [f"{row['name']}: {figures['worst'][row['figure']]:.4f} {row['unit']} at the worst corner"
+               for row in rows if not _holds(figures["worst"][row["figure"]], row)]
+    if missed:
+        print(f"MISSED ({len(missed)}):", *missed, sep="\n  ")
+        return MISSED
+    return 0
+
+
+def _cell(value):
+    return f"{value:16d}" if isinstance(value, int) else f"{value:16.4f}"
+
+
+def _holds(value, row):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
 # REPORT
@@ -171,16 +286,16 @@ def report(sized):
     lines.append(f"  the smallest gate, {bias['least_ratio'][0]}, sees {bias['least_ratio'][1]:.1f} times its reactance at 1 GHz")
     lines.append(f"R_body, R_well, R_cap {bias['r_body'] / 1e3:.2f} kohm ({bias['r_body_l']:.3f} um)")
 
-    if len(sized.design["cell"]) > 1:
-        lines += ["", "Corner table (step at tt, ss_hot, ff_cold at the band edges; spread against 0.1 dB + 2 % of the step):"]
-        for source, figures in (("model", sized.prediction), ("ngspice", sized.spice)):
-            if not figures:
-                continue
-            for name, row in design.corner_table(figures, frequencies, edges).items():
-                steps = "  ".join(f"{corner} {row['steps'][corner][0]:.3f}/{row['steps'][corner][1]:.3f}" for corner in row["steps"])
-                target = design.spread_target(sized.design["cell"][name]["step_db"])
-                lines.append(f"  {source:8s} {name:10s} {steps}  spread {row['spread']:.3f} dB against {target:.3f}"
-                             + ("" if row["spread"] < target else "  MISSED"))
+    lines += ["", "Corner table (step at tt, ss_hot, ff_cold at the band edges; spread against 0.1 dB + 2 % of the step):"]
+    for source, figures in (("model", sized.prediction), ("ngspice", sized.spice)):
+        if not figures:
+            continue
+        for name, row in design.corner_table(figures, frequencies, edges).items():
+            steps = "  ".join(f"{corner} {row['steps'][corner][0]:.3f}/{row['steps'][corner][1]:.3f}" for corner in row["steps"])
+            target = design.spread_target(sized.design["cell"][name]["step_db"])
+            lines.append(f"  {source:8s} {name:10s} {steps}  spread {row['spread']:.3f} dB against {target:.3f}"
+                         + ("" if row["spread"] < target else "  MISSED"))
+        if len(sized.design["cell"]) > 1:
             total = design.state31(figures, frequencies, edges)
             sums = "  ".join(f"{corner} {values[0]:.3f}/{values[1]:.3f}" for corner, values in total["sums"].items())
             lines.append(f"  {source:8s} state 31   {sums}  spread {total['spread']:.3f} dB against {design.STATE31_TARGET}"
@@ -204,35 +319,57 @@ def report(sized):
 
 
 def main(argv=None):
-    parser = Parser(prog="simstep")
-    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
-    for name, action, text in (("build", build, "write the schematics and layouts of a kit's cells under build/KIT"),
-                               ("characterise", characterise, "characterise a kit's switch and resistors with ngspice")):
-        command = commands.add_parser(name, help=text)
-        command.add_argument("--kit", required=True)
-        command.set_defaults(action=action)
+    from simstep.sizing import study
+
+    parser = Parser(prog="simstep", description="Sizing tool and cell compiler for the att5 step attenuator.")
+    commands = parser.add_subparsers(title="commands", dest="command", parser_class=Parser)
+    kit_help = f"kit name, one of: {', '.join(known_kits()) or 'none'}"
+
+    command = commands.add_parser("build", help="write the schematics and layouts of a design's cells under build/KIT")
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--design", metavar="FILE", help="design to build (default designs/att5_KIT.toml)")
+    command.add_argument("--out", metavar="FOLDER", help="folder of the views and GDS (default build/KIT)")
+    command.set_defaults(action=build)
+
+    command = commands.add_parser("characterise", help="characterise a kit's switch and resistors with ngspice")
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.set_defaults(action=characterise)
+
+    command = commands.add_parser("predict", help="print the tool's block figures of a design, at every corner and "
+                                  "against ngspice on its schematic")
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--design", metavar="FILE", help="design to predict (default designs/att5_KIT.toml)")
+    command.add_argument("--spice", nargs="+", metavar="CORNER", help="corners at which to run ngspice on the schematic")
+    command.add_argument("--folder", help=argparse.SUPPRESS)
+    command.set_defaults(action=predict)
 
     command = commands.add_parser("size", help="size one step, or the five steps of att5 and write designs/att5_KIT.toml")
     which = command.add_mutually_exclusive_group(required=True)
     which.add_argument("--step", help="step in dB")
     which.add_argument("--all", action="store_true", help="size every step of att5 and write the design")
-    command.add_argument("--band", nargs=2, default=["1e9", "3e9"], metavar=("LOW", "HIGH"), help="band edges in Hz")
-    command.add_argument("--kit", required=True)
+    command.add_argument("--band", nargs=2, default=list(BAND), metavar=("LOW", "HIGH"),
+                         help=f"band edges in Hz (default {' '.join(BAND)})")
+    command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--no-spice", action="store_true", help="skip the ngspice re-centring pass")
     command.add_argument("--extracted", action="store_true",
                          help="with --all, re-centre each cell on its extracted layout at tt after the schematic pass")
+    command.add_argument("--correction-from", default=f"{study.CORRECTION_FROM:g}", metavar="DB",
+                         help="least step in dB whose forms are studied with the correction pair (default %(default)s)")
     command.add_argument("--output", help=argparse.SUPPRESS)
     command.add_argument("--folder", help=argparse.SUPPRESS)
     command.add_argument("--kit-folder", help=argparse.SUPPRESS)
     command.set_defaults(action=size)
 
     arguments = parser.parse_args(argv)
+    if arguments.command is None:
+        parser.print_help(sys.stderr)
+        print(f"{parser.prog}: a command is required", file=sys.stderr)
+        return 2
     try:
-        arguments.action(arguments)
+        return arguments.action(arguments) or 0
     except (kits.KitError, ValueError, spice.SpiceError, TableError) as error:
         print(f"simstep: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
+import math
 import os
 import tomllib
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -8,6 +10,23 @@ KITS = Path(__file__).resolve().parent / "kits"
 
 class KitError(Exception):
     pass
+
+
+class MissingKey(KitError, KeyError):
+    """A key the code asks for and the kit file lacks. It is a KeyError too, so callers that catch one still do."""
+
+    def __str__(self):
+        return str(self.args[0])
+
+
+class Table(dict):
+    """A table of the kit file that names its own missing keys."""
+
+    where = ""
+    file = None
+
+    def __missing__(self, key):
+        raise MissingKey(f"{self.file}: {self.where}{key} is missing")
 
 
 class Kit:
@@ -47,7 +66,90 @@ class Kit:
         return limits["corner"]
 
 
-REQUIRED = ("name", "pdk", "limits", "models", "devices", "switch", "rf_segment", "bias_resistor", "layers", "isolation")
+# FILE CONTENTS
+
+REQUIRED = ("name", "pdk", "limits", "models", "characterisation", "devices", "switch", "gate_capacitor", "rf_segment",
+            "bias_resistor", "layers", "isolation", "rules")
+TABLES = ("devices", "switch", "gate_capacitor", "rf_segment", "bias_resistor", "layers", "isolation", "rules",
+          "rules.resistor", "rules.contact", "rules.mos", "rules.metal", "rules.via", "rules.tiler",
+          "rules.metal.li", "rules.metal.met*", "rules.via.*")
+KEYS = {
+    "devices": ("switch", "rf_resistor", "bias_resistor", "gate_capacitor"),
+    "switch": ("l", "finger_w", "bias"),
+    "gate_capacitor": ("l", "finger_w", "w", "fingers"),
+    "rf_segment": ("w", "min_l", "max_head_share"),
+    "bias_resistor": ("w", "min_l"),
+    "rules": ("resistor", "contact", "mos", "metal", "via", "tiler"),
+}
+NAMES = ("name", "pdk", "limits", "models", "characterisation", "devices.*", "rules.via.*.below", "rules.via.*.above",
+         "rules.tiler.strap_top")
+WHOLE = ("gate_capacitor.fingers", "rules.tiler.column_contacts")
+CHECKED = ("name", "pdk", "limits", "models", "characterisation", "devices", "layers", "switch", "gate_capacitor",
+           "rf_segment", "bias_resistor", "isolation", "rules")
+
+
+def _shown(value):
+    return f'"{value}"' if isinstance(value, str) else repr(value)
+
+
+def _number(value, whole=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    return isinstance(value, int) if whole else math.isfinite(value)
+
+
+def _matches(where, patterns):
+    """Whether a dotted key path matches one of the patterns, level for level."""
+    depth = where.count(".")
+    return any(pattern.count(".") == depth and fnmatchcase(where, pattern) for pattern in patterns)
+
+
+def _kind(where):
+    for kind, patterns in (("table", TABLES), ("name", NAMES), ("layer and datatype pair", ("layers.*",)),
+                           ("whole number", WHOLE)):
+        if _matches(where, patterns):
+            return kind
+    return "number"
+
+
+def check(data, path):
+    """Refuses a kit file that lacks a table or key the code reads, or holds a value of the wrong type there."""
+
+    def walk(value, where):
+        kind = _kind(where)
+        if kind == "table" and isinstance(value, dict):
+            for key, inner in value.items():
+                walk(inner, f"{where}.{key}")
+            return
+        if kind == "name":
+            right = isinstance(value, str)
+        elif kind == "layer and datatype pair":
+            right = isinstance(value, list) and len(value) == 2 and all(_number(item, whole=True) for item in value)
+        elif kind == "table":
+            right = False
+        else:
+            items = value if isinstance(value, list) and value else [value]
+            right = all(_number(item, kind == "whole number") for item in items)
+        if not right:
+            raise KitError(f"{path}: {where} is {_shown(value)}, not a {kind}")
+
+    for key in REQUIRED:
+        if key not in data:
+            raise KitError(f"{path}: {key} is missing")
+    for table, keys in KEYS.items():
+        for key in keys:
+            if isinstance(data[table], dict) and key not in data[table]:
+                raise KitError(f"{path}: {table}.{key} is missing")
+    for key in CHECKED:
+        walk(data[key], key)
+
+
+def _tables(value, where, path):
+    if not isinstance(value, dict):
+        return value
+    table = Table({key: _tables(inner, f"{where}{key}.", path) for key, inner in value.items()})
+    table.where, table.file = where, path
+    return table
 
 
 def load(name, folder=KITS):
@@ -59,9 +161,7 @@ def load(name, folder=KITS):
         data = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise KitError(f"{path}: cannot read the kit file: {error}") from None
-    missing = [key for key in REQUIRED if key not in data]
-    if missing:
-        raise KitError(f"{path}: the kit file lacks {', '.join(missing)}")
+    check(data, path)
     if data["name"] != name:
         raise KitError(f"{path}: the kit file names itself {data['name']}, not {name}")
-    return Kit(name, data, path)
+    return Kit(name, _tables(data, "", path), path)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 SPICE_INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 
+PASSIVE_KEYS = ("res", "cap")
+PASSIVE_CORNERS = ("low", "high")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 ERROR = re.compile(
@@ -31,8 +33,8 @@ def model_header(kit, corner, mismatch=False):
     lines = list(_section(library, section))
 
     # The kit pairs its passive corners with typical transistors only, so they are swapped in by name.
-    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
-    if res != "typ" or cap != "typ":
+    res, cap = passives(corner)
+    if (res, cap) != ("typ", "typ"):
         text = "\n".join(lines)
         if "res_nom" not in text or "res_typical__cap_typical" not in text:
             raise SpiceError(f"{library}: section {section} names no passive corner to replace")
@@ -41,6 +43,20 @@ def model_header(kit, corner, mismatch=False):
         lines = text.split("\n")
 
     return lines + [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+
+
+def passives(corner):
+    """Resistor and capacitor corners; only a tt corner may leave out both, which means typical."""
+    name = corner.get("name", "without a name")
+    given = [key for key in PASSIVE_KEYS if key in corner]
+    if not given and corner.get("process") == "tt":
+        return "typ", "typ"
+    for key in PASSIVE_KEYS:
+        if key not in corner:
+            raise SpiceError(f"corner {name} gives no {key} (only a tt corner may leave out both, for typical)")
+        if corner[key] not in PASSIVE_CORNERS:
+            raise SpiceError(f"corner {name}: {key} = {corner[key]!r} is not one of {', '.join(PASSIVE_CORNERS)}")
+    return corner["res"], corner["cap"]
 
 
 def _section(path, name):

@@ -45,9 +45,14 @@ LOW_PASS_3G = 2 * math.pi * 3e9 * 50 * 0.4e-12  # omega tau of the 50 ohm and 0.
 
 HAND = {
     "ladder": dict(FLAT, s22_max_db=reflection(75)),  # state 20's 75 ohm output: 20 log(25/125) = -13.9794
-    # state 31 alone off by d: A(31) = 15.5 + d and RMS = d / sqrt(32)
+    # state 31 alone off by d: A(31) = 15.5 + d and RMS = |d| / sqrt(32)
     "error_past": dict(FLAT, range_db=15.5 + 1.70, rms_att_error_db=1.70 / ROOT32),  # 0.300520
     "error_inside": dict(FLAT, range_db=15.5 + 1.69, rms_att_error_db=1.69 / ROOT32),  # 0.298753
+    "range_past": dict(FLAT, range_db=15.5 - 0.01, rms_att_error_db=0.01 / ROOT32),  # 0.001768
+    "range_inside": dict(FLAT, range_db=15.5 + 0.01, rms_att_error_db=0.01 / ROOT32),
+    # a reference loss of d in place of 1.5 dB in every state, so the relative figures are those of the ladder
+    "ref_il_past": dict(FLAT, ref_il_db=4.01),
+    "ref_il_inside": dict(FLAT, ref_il_db=3.99),
     # state 21 through the all-pass turns by 2 atan(omega R C), worst at 3 GHz, alone in the RMS
     "phase_past": dict(FLAT, rms_phase_deg=ALL_PASS_3G(0.159e-12) / ROOT32),  # 17.0452 / sqrt(32) = 3.013188
     "phase_inside": dict(FLAT, rms_phase_deg=ALL_PASS_3G(0.158e-12) / ROOT32),  # 16.9396 / sqrt(32) = 2.994513
@@ -96,10 +101,14 @@ def test_bench_figures_match_the_hand_answers(case):
 def test_limits_lie_between_the_past_and_inside_cases():
     assert HAND["error_inside"]["rms_att_error_db"] < 0.3 < HAND["error_past"]["rms_att_error_db"]
     assert HAND["phase_inside"]["rms_phase_deg"] < 3 < HAND["phase_past"]["rms_phase_deg"]
+    assert HAND["range_past"]["range_db"] < 15.5 < HAND["range_inside"]["range_db"]
+    assert HAND["ref_il_inside"]["ref_il_db"] < 4 < HAND["ref_il_past"]["ref_il_db"]
     assert HAND["s11_inside"]["s11_max_db"] < -10 < HAND["s11_past"]["s11_max_db"]
     assert bench("error_past")[1]["rms_att_error_db"] > 0.3 > bench("error_inside")[1]["rms_att_error_db"]
     assert bench("phase_past")[1]["rms_phase_deg"] > 3 > bench("phase_inside")[1]["rms_phase_deg"]
     assert bench("s11_past")[1]["s11_max_db"] > -10 > bench("s11_inside")[1]["s11_max_db"]
+    assert bench("range_past")[1]["range_db"] < 15.5 < bench("range_inside")[1]["range_db"]
+    assert bench("ref_il_past")[1]["ref_il_db"] > 4 > bench("ref_il_inside")[1]["ref_il_db"]
 
 
 @pytest.mark.parametrize("case, worst, other", [("rising", 3e9, 1e9), ("falling", 1e9, 3e9)])

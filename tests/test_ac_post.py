@@ -73,6 +73,26 @@ def test_states_in_any_order_give_the_same_figures(tmp_path):
     assert figures_of(tmp_path, states=range(31, -1, -1)) == figures_of(tmp_path)
 
 
+# RANGE AND REFERENCE LOSS
+
+@pytest.mark.parametrize("offset, range_db", [(-0.01, 15.49), (0.01, 15.51)])
+def test_last_state_puts_the_range_either_side_of_the_limit(tmp_path, offset, range_db):
+    # state 31 alone off by d: A(31) = 15.5 + d and RMS = |d| / sqrt(32) = 0.001768
+    figures = figures_of(tmp_path, s21=lambda n, frequency: ladder(n, frequency) * 10 ** (-offset / 20 if n == 31 else 0))
+    assert figures["range_db"] == pytest.approx(range_db, abs=1e-6)
+    assert figures["rms_att_error_db"] == pytest.approx(0.01 / ROOT32, abs=1e-6)
+    assert figures["monotonic_states"] == 32
+
+
+@pytest.mark.parametrize("loss", [4.01, 3.99])
+def test_common_loss_puts_the_reference_loss_either_side_of_the_limit(tmp_path, loss):
+    # every state loses the same, so the relative figures stay those of the exact ladder
+    figures = figures_of(tmp_path, s21=lambda n, frequency: 10 ** (-(loss + 0.5 * n) / 20))
+    assert figures["ref_il_db"] == pytest.approx(loss, abs=1e-6)
+    assert figures["range_db"] == pytest.approx(15.5, abs=1e-6)
+    assert figures["rms_att_error_db"] == pytest.approx(0, abs=1e-6)
+
+
 # RMS ATTENUATION ERROR
 
 @pytest.mark.parametrize("offset, rms", [(1.70, 0.300520), (1.69, 0.298753)])

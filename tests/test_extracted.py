@@ -257,7 +257,8 @@ def sized_with(design):
     bias = dict(design["bias"])
     return SimpleNamespace(kit=KIT, design=design, bias=bias,
                            studies={name: {"reason": "kept", "results": {}} for name in design["cell"]},
-                           prediction={name: {} for name in design["cell"]})
+                           prediction={name: {} for name in design["cell"]},
+                           correction_from=designs.study.CORRECTION_FROM)
 
 
 def result_of(name):
@@ -331,6 +332,7 @@ def test_size_all_extracted_writes_the_trials(tmp_path, monkeypatch):
             cell.pop(key, None)
     monkeypatch.setattr(designs, "size", lambda *arguments, **options: sized_with(design))
     monkeypatch.setattr(cli, "report", lambda sized: "")
+    monkeypatch.setattr(designs, "shortfalls", lambda sized, rows, results: [])
     folders = []
 
     def recentre(kit, design, name, folder):

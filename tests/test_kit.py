@@ -4,7 +4,10 @@ import sys
 import pytest
 
 from simstep import kit as kits
+from simstep.junction import junction
 from simstep.kit import ROOT
+
+KIT_FILE = ROOT / "simstep/kits/sky130.toml"
 
 
 def test_sky130_loads_with_its_locked_corners():
@@ -40,7 +43,7 @@ def test_garbled_kit_file_fails(tmp_path):
 
 def test_kit_file_without_its_tables_fails(tmp_path):
     (tmp_path / "sky130.toml").write_text("name = \"sky130\"\npdk = \"sky130A\"\n")
-    with pytest.raises(kits.KitError, match="lacks"):
+    with pytest.raises(kits.KitError, match="sky130.toml: limits is missing"):
         kits.load("sky130", folder=tmp_path)
 
 
@@ -49,3 +52,75 @@ def test_kit_file_of_another_name_fails(tmp_path):
     (tmp_path / "sky130.toml").write_text(text)
     with pytest.raises(kits.KitError, match="names itself nokit"):
         kits.load("sky130", folder=tmp_path)
+
+
+# TYPES AND TABLES OF A COPIED KIT FILE
+
+def edited(tmp_path, table, key, value):
+    """The kit file copied to tmp_path with the line of one key of one table set to value (None drops it)."""
+    text = KIT_FILE.read_text()
+    at = text.index(f"\n{key} = ", text.index(f"\n[{table}]\n")) + 1
+    end = text.index("\n", at) + 1
+    (tmp_path / "sky130.toml").write_text(text[:at] + ("" if value is None else f"{key} = {value}\n") + text[end:])
+    return tmp_path
+
+
+def dropped(tmp_path, table, instead=""):
+    """The kit file copied to tmp_path without one table, and with `instead` at its end."""
+    text = KIT_FILE.read_text()
+    start = text.index(f"\n[{table}]\n")
+    end = text.find("\n[", start + 1)
+    (tmp_path / "sky130.toml").write_text(text[:start] + (text[end:] if end > 0 else "\n") + instead)
+    return tmp_path
+
+
+@pytest.mark.parametrize("table, key, value, message", [
+    ("switch", "finger_w", '"ten"', 'switch.finger_w is "ten", not a number'),
+    ("rf_segment", "max_head_share", "true", "rf_segment.max_head_share is True, not a number"),
+    ("bias_resistor", "w", "nan", "bias_resistor.w is nan, not a number"),
+    ("gate_capacitor", "fingers", "2.5", "gate_capacitor.fingers is 2.5, not a whole number"),
+    ("gate_capacitor", "w", "{ um = 10.0 }", "gate_capacitor.w is {'um': 10.0}, not a number"),
+    ("isolation", "dnwell_grow", '"1.03"', 'isolation.dnwell_grow is "1.03", not a number'),
+    ("rules.mos", "licon", '"x"', 'rules.mos.licon is "x", not a number'),
+    ("rules.resistor", "slot", "[]", "rules.resistor.slot is [], not a number"),
+    ("rules.metal", "met1", '{ width = "0.14" }', 'rules.metal.met1.width is "0.14", not a number'),
+    ("rules.metal", "met2", "0.14", "rules.metal.met2 is 0.14, not a table"),
+    ("rules.via", "mcon", "{ below = 3 }", "rules.via.mcon.below is 3, not a name"),
+    ("rules.via", "via1", '"met1"', 'rules.via.via1 is "met1", not a table'),
+    ("rules.tiler", "column_contacts", "1.0", "rules.tiler.column_contacts is 1.0, not a whole number"),
+    ("layers", "met1", "[68]", "layers.met1 is [68], not a layer and datatype pair"),
+    ("devices", "switch", "1", "devices.switch is 1, not a name"),
+    ("switch", "bias", None, "switch.bias is missing"),
+])
+def test_value_of_the_wrong_type_names_its_key(tmp_path, table, key, value, message):
+    with pytest.raises(kits.KitError) as error:
+        kits.load("sky130", edited(tmp_path, table, key, value))
+    assert str(error.value).endswith(f"sky130.toml: {message}")
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("table", ["gate_capacitor", "isolation", "rules.mos", "rules.tiler"])
+def test_missing_table_names_its_key(tmp_path, table):
+    with pytest.raises(kits.KitError, match=rf"sky130.toml: {table} is missing$"):
+        kits.load("sky130", dropped(tmp_path, table))
+
+
+def test_rule_table_that_is_a_number_names_its_key(tmp_path):
+    with pytest.raises(kits.KitError, match=r"sky130.toml: rules.mos is 1, not a table$"):
+        kits.load("sky130", dropped(tmp_path, "rules.mos", instead="\n[rules]\nmos = 1\n"))
+
+
+def test_rule_missing_where_it_is_used_names_its_key(tmp_path):
+    kit = kits.load("sky130", edited(tmp_path, "rules.mos", "licon_to_gate", None))
+    with pytest.raises(kits.KitError, match=r"sky130.toml: rules.mos.licon_to_gate is missing$") as error:
+        junction(kit, 10.0, 2)
+    assert isinstance(error.value, KeyError)
+
+
+def test_size_command_on_a_malformed_kit_exits_with_one_line(tmp_path):
+    folder = edited(tmp_path, "rules.mos", "licon", '"x"')
+    done = subprocess.run([sys.executable, "-m", "simstep", "size", "--step", "4", "--no-spice", "--kit", "sky130",
+                           "--kit-folder", str(folder)], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert done.stderr.strip().count("\n") == 0
+    assert 'rules.mos.licon is "x", not a number' in done.stderr

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from simstep import characterise, pads
+from simstep import characterisation, characterise, pads, spice
 from simstep import kit as kits
 from simstep.sizing import model
 
@@ -18,7 +18,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def table(kit):
-    return characterise.load_table(kit)
+    return characterisation.load_table(kit)
 
 
 def synthetic(table, capacitances, grid=(1e8, 1e9, 1e10)):
@@ -55,9 +55,9 @@ def floating_gate(c_gd, c_gs):
 
 # SWITCH
 
-def test_r_on_is_the_deep_triode_value_by_hand(kit, table):
-    # L / (mu_n*Cox * W * (vdd - Vth)) at tt: 0.15 / (1.812078e-4 * 200 * (1.8 - 0.7078769))
-    assert model.SwitchModel(table, "tt", kit).r_on(200.0) == pytest.approx(3.7897, abs=1e-3)
+def test_r_on_is_the_measured_value_by_hand(kit, table):
+    # R_ON*W at tt over 200 um: 755.8044 / 200
+    assert model.SwitchModel(table, "tt", kit).r_on(200.0) == pytest.approx(3.7790, abs=1e-4)
 
 
 def test_r_on_scales_inversely_with_width(kit, table):
@@ -65,26 +65,22 @@ def test_r_on_scales_inversely_with_width(kit, table):
     assert switch.r_on(50.0) == pytest.approx(4 * switch.r_on(200.0), rel=1e-12)
 
 
-@pytest.mark.parametrize("offset, fails", [(0.025, True), (-0.025, True), (0.015, False), (-0.015, False)])
-def test_r_on_is_held_to_the_measured_value(kit, table, offset, fails):
+def test_r_on_follows_the_table_and_not_the_fit(kit, table):
     changed = copy.deepcopy(table)
-    switch = changed["corner"]["tt"]["switch"]
-    fitted = model.SwitchModel(table, "tt", kit).r_on(1.0)
-    switch["r_on_w"] = fitted / (1 + offset)
-    if fails:
-        with pytest.raises(model.ModelError, match="triode"):
-            model.SwitchModel(changed, "tt", kit)
-    else:
+    changed["corner"]["tt"]["switch"].update(r_on_w=500.0, mu_n_cox=1e-3)
+    assert model.SwitchModel(changed, "tt", kit).r_on(100.0) == pytest.approx(5.0, rel=1e-12)
+
+
+def test_threshold_at_vdd_is_refused(kit, table):
+    changed = copy.deepcopy(table)
+    changed["corner"]["tt"]["switch"]["vth"] = 1.8
+    with pytest.raises(model.ModelError, match="not below vdd"):
         model.SwitchModel(changed, "tt", kit)
 
 
-def test_capacitances_scale_from_the_table(kit, table):
+def test_gate_capacitance_scales_from_the_table(kit, table):
     switch = model.SwitchModel(table, "tt", kit)
-    entry = table["corner"]["tt"]
-    assert switch.c_off(100.0) == pytest.approx(entry["switch"]["c_off"] * 100e-15)
-    assert switch.c_gate(100.0) == pytest.approx(entry["switch"]["c_g"] * 100e-15)
-    # two 55 um capacitors in series, each 5.5 times the 10 um device at vdd
-    assert switch.pair_c(55.0) == pytest.approx(entry["gate_capacitor"]["c_vdd"] * 5.5e-15 / 2)
+    assert switch.c_gate(100.0) == pytest.approx(table["corner"]["tt"]["switch"]["c_g"] * 100e-15)
 
 
 def test_table_without_its_supplement_is_refused_when_a_device_is_needed(kit, table):
@@ -301,6 +297,48 @@ def test_design_bias_sets_the_feeds(kit, table):
     assert model.feeds(kit, table, "tt")["gate"] == kit["switch"]["bias"]
     with pytest.raises(model.ModelError):
         model.feeds(kit, table, "tt", {"r_gate_l": 2.75})
+
+
+# SUPPLEMENT GUARDS
+
+def capacitances(smallest):
+    """Capacitance array of 2 finger counts, 3 frequencies and 3 terminals, every driven one 5 fF but one."""
+    c = np.full((2, 3, 3, 3), -1.0)
+    for k in range(3):
+        c[:, :, k, k] = 5.0
+    c[1, 2, 1, 1] = smallest
+    return c
+
+
+@pytest.mark.parametrize("smallest", [0.0, -1e-3, float("nan")])
+def test_device_capacitance_not_positive_fails(smallest):
+    with pytest.raises(spice.SpiceError, match="tt: the inverted capacitance at g is not positive"):
+        model.check_capacitance("tt", "inverted", model.CAPACITOR_TERMINALS, capacitances(smallest))
+
+
+def test_least_positive_device_capacitance_passes():
+    model.check_capacitance("tt", "inverted", model.CAPACITOR_TERMINALS, capacitances(1e-9))
+
+
+LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0]
+
+
+def test_segment_capacitance_just_inside_its_line_passes():
+    # 1.2 fF + 0.6 fF/um with the 2 um point raised, residual 0.00994
+    assert characterise.line_fit(LENGTHS, [1.5, 1.8, 2.4315, 3.6, 6.0])[2] == pytest.approx(0.00994, abs=1e-5)
+    heads, per_um = model.segment_line("tt", LENGTHS, [1.5, 1.8, 2.4315, 3.6, 6.0])
+    assert (heads, per_um) == (pytest.approx(1.209, abs=1e-3), pytest.approx(0.599, abs=1e-3))
+
+
+@pytest.mark.parametrize("femtofarads, figures", [
+    ([1.5, 1.8, 2.432, 3.6, 6.0], "slope 0.599 fF/um, residual 0.0101, limit 0.01"),
+    ([5.7, 5.4, 4.8, 3.6, 1.2], "slope -0.6 fF/um"),
+    ([1.5, 1.8, float("nan"), 3.6, 6.0], "slope nan fF/um, residual nan"),
+])
+def test_segment_capacitance_off_its_rising_line_fails(femtofarads, figures):
+    with pytest.raises(spice.SpiceError, match=r"tt: the segment capacitance is no rising line in length") as error:
+        model.segment_line("tt", LENGTHS, femtofarads)
+    assert figures in str(error.value)
 
 
 # SUPPLEMENT, MEASURED

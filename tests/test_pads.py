@@ -15,13 +15,13 @@ def test_t_pad_3db_by_hand():
     assert values["r2"] == pytest.approx(141.9, abs=0.05)
 
 
-def test_pi_pad_of_the_8db_cell_matches_the_plan():
+def test_pi_pad_8db_by_hand():
     values = pads.pi_pad(8)
     assert values["rs"] == pytest.approx(52.8, abs=0.05)
     assert values["rp"] == pytest.approx(116.1, abs=0.1)
 
 
-def test_bridged_t_8db_matches_the_plan():
+def test_bridged_t_pad_8db_by_hand():
     values = pads.bridged_t_pad(8)
     assert values["rb"] == pytest.approx(75.6, abs=0.05)
     assert values["rsh"] == pytest.approx(33.1, abs=0.05)

@@ -53,6 +53,45 @@ def test_mismatch_header_takes_the_mm_section(kit, corners):
     assert ".param MC_MM_SWITCH=1" in lines and ".param MC_MM_SWITCH=0" not in lines
 
 
+# PASSIVE CORNERS
+
+def test_locked_tt_corner_without_passives_is_typical(kit, corners):
+    assert "res" not in corners["tt"] and "cap" not in corners["tt"]
+    assert spice.passives(corners["tt"]) == ("typ", "typ")
+
+
+def test_tt_corner_with_passives_swaps_them_in(kit, corners):
+    text = "\n".join(spice.model_header(kit, dict(corners["tt"], res="high", cap="low")))
+    assert "parameters_fet_tt.spice" in text and "rescap/res_high__cap_low.spice" in text
+    assert "typical" not in text
+
+
+@pytest.mark.parametrize("name, drop, missing", [("ss_hot", ("res", "cap"), "res"), ("ss_hot", ("cap",), "cap"),
+                                                 ("ff_cold", ("res",), "res")])
+def test_corner_without_its_passives_fails(kit, corners, name, drop, missing):
+    corner = {key: value for key, value in corners[name].items() if key not in drop}
+    with pytest.raises(spice.SpiceError, match=rf"^corner {name} gives no {missing} \(only a tt corner") as error:
+        spice.model_header(kit, corner)
+    assert "\n" not in str(error.value)
+
+
+def test_tt_corner_with_one_passive_fails(kit, corners):
+    with pytest.raises(spice.SpiceError, match=r"^corner tt gives no cap \("):
+        spice.model_header(kit, dict(corners["tt"], res="high"))
+
+
+def test_corner_of_another_process_without_passives_fails(kit, corners):
+    corner = dict(corners["tt"], name="sf_cold", process="sf")
+    with pytest.raises(spice.SpiceError, match="^corner sf_cold gives no res "):
+        spice.model_header(kit, corner)
+
+
+@pytest.mark.parametrize("key, value", [("res", "medium"), ("cap", "typ"), ("res", "High"), ("cap", None), ("res", 1)])
+def test_garbled_passive_corner_fails(kit, corners, key, value):
+    with pytest.raises(spice.SpiceError, match=rf"^corner ss_hot: {key} = .* is not one of low, high$"):
+        spice.model_header(kit, dict(corners["ss_hot"], **{key: value}))
+
+
 def test_unknown_process_fails(kit, corners):
     with pytest.raises(spice.SpiceError, match="no section"):
         spice.model_header(kit, dict(corners["tt"], process="xx"))

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from simstep.sizing import optimise, study
@@ -43,6 +45,22 @@ def test_step_error_just_past_the_tie_is_no_tie():
     assert chosen == "t"
 
 
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("other, chosen", [(0.061, "pi"), (0.059, "t")])
+def test_step_tie_just_past_and_just_inside_in_either_order(order, other, chosen):
+    entries = [("pi", 0.050, 0.9, 0.0), ("t", other, 0.1, 0.0)]
+    assert study.choose(results(*(entries if order == 0 else entries[::-1])))[0] == chosen
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("other, chosen, said", [(0.511, "pi", "least reference loss"),
+                                                 (0.509, "bridged_t", "least phase step")])
+def test_loss_tie_just_past_and_just_inside_in_either_order(order, other, chosen, said):
+    entries = [("pi", 0.050, 0.500, 0.9), ("bridged_t", 0.050, other, 0.3)]
+    found, reason = study.choose(results(*(entries if order == 0 else entries[::-1])))
+    assert found == chosen and said in reason
+
+
 def test_choice_from_no_form_fails():
     with pytest.raises(optimise.SizingError):
         study.choose({})
@@ -68,3 +86,54 @@ def test_every_form_is_studied_and_the_correction_pair_used_from_4db(monkeypatch
         assert entry["chosen"] == "t"
     assert {(step, correction) for _, step, correction in calls} == {
         (0.5, False), (1.0, False), (2.0, False), (4.0, True), (8.0, True)}
+
+
+def test_correction_pair_from_a_lower_step(monkeypatch):
+    calls = []
+
+    def fake(kit, table, variant, step_db, band, correction=False, bias=None):
+        calls.append((step_db, correction))
+        return sized(variant, 0.01, 0.5, 0.1)
+
+    monkeypatch.setattr(optimise, "optimise", fake)
+    study.study(None, None, (0.5, 1.0, 8.0), (1e9, 3e9), workers=1, correction_from=1.0)
+    assert set(calls) == {(0.5, False), (1.0, True), (8.0, True)}
+
+
+# WORKERS
+
+class Pool:
+    asked = []
+
+    def __init__(self, max_workers):
+        self.asked.append(max_workers)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def map(self, function, jobs):
+        return map(function, jobs)
+
+
+@pytest.mark.parametrize("allowed, workers", [({0, 1}, 2), ({3}, 1), (set(range(8)), 5)])
+def test_workers_follow_the_cores_the_process_may_use(allowed, workers, monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: allowed, raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(optimise, "optimise", lambda kit, table, variant, step_db, band, correction=False, bias=None:
+                        sized(variant, 0.01, 0.5, 0.1))
+    monkeypatch.setattr(study, "ProcessPoolExecutor", Pool)
+    Pool.asked = []
+    found = study.study(None, None, (0.5, 8.0), (1e9, 3e9))
+    assert Pool.asked == ([workers] if workers > 1 else [])
+    assert sorted(found) == [0.5, 8.0]
+
+
+def test_workers_without_an_affinity_follow_the_core_count(monkeypatch):
+    monkeypatch.delattr(os, "sched_getaffinity", raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 3)
+    assert study.cores() == 3
+    monkeypatch.setattr(os, "cpu_count", lambda: None)
+    assert study.cores() == 1

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import jinja2
 
-from simstep import characterise
+from simstep.characterisation import TableError, load_table
+from simstep.junction import junction
 from simstep.kit import ROOT
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -183,24 +184,6 @@ def check_cell(kit, table, cell):
 
 # DEVICES
 
-def junction(kit, finger_w, nf):
-    """Totals of drain (odd columns) and source (even columns) diffusion of an nf-finger device as drawn."""
-    rules = kit["rules"]["mos"]
-    across = kit["rules"]["tiler"]["column_contacts"]
-    row = across * rules["licon"] + (across - 1) * rules["licon_space"]
-    column = max(row + 2 * rules["licon_to_gate"], rules["poly_space"])
-    end_column = max(column, rules["diff_endcap"])
-
-    # perimeters hold the gate edges, as the kit's models take them (permod = 1)
-    totals = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-    for k in range(nf + 1):
-        width = end_column if k in (0, nf) else column
-        side = "d" if k % 2 else "s"
-        totals[f"a{side}"] += width * finger_w
-        totals[f"p{side}"] += 2 * (width + finger_w)
-    return {key: round(value, 6) for key, value in totals.items()}
-
-
 def array(prefix, start, end, shape):
     """Segments of an array of unit segments: 'parallel' strings of 'series' segments each."""
     segments = []
@@ -214,8 +197,11 @@ def array(prefix, start, end, shape):
 
 # NETLIST
 
-def cell_netlist(kit, design, name, correction=None):
-    """SPICE subcircuit of one cell, named as it is drawn (a cell without its correction pair gets '_nocorr')."""
+def cell_netlist(kit, design, name, correction=None, origin=None, header=True):
+    """SPICE subcircuit of one cell, named as it is drawn (a cell without its correction pair gets '_nocorr').
+
+    The header line says what generated it: `origin`, or else the build of the kit's committed design.
+    """
     try:
         cell = dict(design["cell"][name])
     except KeyError:
@@ -224,8 +210,8 @@ def cell_netlist(kit, design, name, correction=None):
         cell["correction"] = False
         name = f"{name}_nocorr"
     try:
-        table = characterise.load_table(kit)
-    except characterise.TableError as error:
+        table = load_table(kit)
+    except TableError as error:
         raise DesignError(str(error)) from None
     try:
         check_cell(kit, table, cell)
@@ -251,8 +237,8 @@ def cell_netlist(kit, design, name, correction=None):
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     template = environment.get_template(f"{cell['form']}_cell.spice.j2")
     return template.render(
-        kit=kit.name, name=name, cell=cell, title=form.title, bias=design["bias"], l=kit["switch"]["l"],
-        switches=switches, capacitor=capacitor,
+        kit=kit.name, origin=origin, header=header, name=name, cell=cell, title=form.title, bias=design["bias"],
+        l=kit["switch"]["l"], switches=switches, capacitor=capacitor,
         arrays={prefix: array(prefix, start, end, cell[key]) for prefix, start, end, key in form.arrays},
         corrections={side: {"side": side, "x": x, "y": y} for side, x, y in form.corrections},
     )

@@ -49,13 +49,14 @@ def chain(design):
     return [(name, bit_of(cells[name]["step_db"]), nets[k], nets[k + 1]) for k, name in enumerate(order)]
 
 
-def att5_netlist(kit, design):
-    """SPICE of the block: the five cells' subcircuits, then att5 chaining them in the design's order."""
+def att5_netlist(kit, design, origin=None):
+    """SPICE of the block under one header line: the five cells' subcircuits, then att5 chaining them in the design's
+    order."""
     stages = chain(design)
-    cells = [netlist.cell_netlist(kit, design, name) for name, *_ in stages]
+    cells = [netlist.cell_netlist(kit, design, name, header=False) for name, *_ in stages]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     return environment.get_template("att5.spice.j2").render(
-        ports=" ".join(PORTS), cells=cells,
+        kit=kit.name, origin=origin, ports=" ".join(PORTS), cells=cells,
         stages=[{"name": name, "bit": bit, "a": a, "b": b} for name, bit, a, b in stages],
     )

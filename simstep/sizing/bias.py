@@ -85,7 +85,10 @@ def settling_time(transmission, tau, limit_db=SETTLE_DB):
 
 class _Charging(model.SwitchModel):
     """The kit switch with its gate part-way through a transition: off below Vth, and above it a channel
-    conductance mu_n*Cox*W/L*(v - Vth) by the triode law."""
+    conductance that rises as v - Vth by the triode law.
+
+    The law is anchored to the measured R_ON at vdd rather than to the fitted mu_n*Cox, which lies 5 to 8 %
+    off there, so the settled switch is the same as in every other two-port."""
 
     time = 0.0
     r_gate = REFERENCE_OHM
@@ -97,7 +100,7 @@ class _Charging(model.SwitchModel):
         y = self.terminal_y("on" if conducting else "off", w_um, frequencies)
         d, g, s, b = range(4)
         if conducting:
-            model.add_channel(y, self.mu_n_cox * w_um / self.l * (v - self.vth))
+            model.add_channel(y, w_um / self.r_on_w * (v - self.vth) / (self.vdd - self.vth))
         y[:, g, g] += 1 / r_gate
         y[:, b, b] += 1 / r_body
         return model.y_to_abcd(model.reduce(y, [d, s]))

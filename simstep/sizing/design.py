@@ -1,11 +1,13 @@
 import copy
+import math
+import numbers
 import os
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from simstep import netlist
-from simstep.kit import ROOT
+from simstep.kit import ROOT, KitError
 from simstep.sizing import bias as gates
 from simstep.sizing import model, optimise, order, recentre, study, verify
 
@@ -32,6 +34,7 @@ class Sized:
     recentred: dict = field(default_factory=dict)   # {cell: recentre.Recentred}
     misses: list = field(default_factory=list)
     block: dict = field(default_factory=dict)       # predicted worst-corner figures of the block in its order
+    correction_from: float = study.CORRECTION_FROM  # dB, least step studied with the correction pair
 
     @property
     def frequencies(self):
@@ -40,11 +43,11 @@ class Sized:
 
 # SIZING
 
-def size(kit, steps, band, spice=True, folder=None, workers=None):
+def size(kit, steps, band, spice=True, folder=None, workers=None, correction_from=study.CORRECTION_FROM):
     """Study, bias and, with spice, the ngspice pass, for every step; the design stays in memory."""
     folder = Path(folder or ROOT / "build" / "size" / kit.name)
     table = model.load_table(kit, folder / "supplement")
-    studies = study.study(kit, table, steps, band, workers=workers)
+    studies = study.study(kit, table, steps, band, workers=workers, correction_from=correction_from)
     cells = {study.cell_name(step): copy.deepcopy(entry["results"][entry["chosen"]].cell)
              for step, entry in studies.items()}
 
@@ -58,7 +61,8 @@ def size(kit, steps, band, spice=True, folder=None, workers=None):
     sized_bias = gates.size(kit, table, cells)
     design = {"kit": kit.name, "z0": Z0, "band": [float(band[0]), float(band[1])],
               "bias": {key: sized_bias[key] for key in BIAS_KEYS}, "cell": cells}
-    sized = Sized(kit, tuple(band), design, {study.cell_name(step): entry for step, entry in studies.items()}, sized_bias)
+    sized = Sized(kit, tuple(band), design, {study.cell_name(step): entry for step, entry in studies.items()},
+                  sized_bias, correction_from=correction_from)
 
     for name, cell in cells.items():
         if spice:
@@ -114,10 +118,111 @@ def state31(figures, frequencies, edges):
     return {"sums": sums, "spread": max(values) - min(values)}
 
 
+# TARGETS
+
+def locked_rows(kit):
+    """The kit's locked ac rows that the block prediction answers, stretch rows and sampled rows left out."""
+    path = ROOT / kit["limits"]
+    try:
+        limits = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{path}: cannot read the locked limits: {error}") from None
+    specs = limits.get("spec", [])
+    if not isinstance(specs, list):
+        raise KitError(f"{path}: spec is not a list of rows")
+    rows = []
+    for spec in specs:
+        if not (isinstance(spec, dict) and isinstance(spec.get("name"), str) and isinstance(spec.get("figure"), str)):
+            raise KitError(f"{path}: a spec row without a name or figure")
+        if not spec["figure"].startswith("ac.") or spec.get("stretch") or "samples" in spec:
+            continue
+        bounds = {key: spec[key] for key in ("min", "max") if key in spec}
+        if not bounds or not all(_finite(value) for value in bounds.values()):
+            raise KitError(f"{path}: spec {spec['name']} has no min or max that is a number")
+        rows.append({"name": spec["name"], "figure": spec["figure"][len("ac."):], "unit": spec.get("unit", ""),
+                     **bounds})
+    if not rows:
+        raise KitError(f"{path}: no locked ac row to hold the block prediction against")
+    return rows
+
+
+def shortfalls(sized, rows=(), extracted=None):
+    """Lines naming each locked row and each of the tool's own targets that the sizing's figures miss.
+
+    A figure that is not a number misses, so every comparison is written as the negation of a pass."""
+    lines = []
+    frequencies = sized.frequencies
+    edges = (frequencies[0], frequencies[2])
+
+    # Spread of each step over the corners, and of state 31
+    for source, figures in (("model", sized.prediction), ("ngspice", sized.spice)):
+        if not figures:
+            continue
+        for name, row in corner_table(figures, frequencies, edges).items():
+            target = spread_target(sized.design["cell"][name]["step_db"])
+            if not row["spread"] < target:
+                lines.append(f"{name} ({source}): step spread {row['spread']:.3f} dB over the corners and band "
+                             f"edges, target under {target:.3f} dB")
+        if len(sized.design["cell"]) > 1:
+            total = state31(figures, frequencies, edges)
+            least = min(min(values) for values in total["sums"].values())
+            if not total["spread"] < STATE31_TARGET:
+                lines.append(f"state 31 ({source}): spread {total['spread']:.3f} dB over the corners and band edges, "
+                             f"target under {STATE31_TARGET} dB")
+            if not least >= RANGE_DB:
+                lines.append(f"state 31 ({source}): sum of the steps {least:.3f} dB at least, "
+                             f"target at least {RANGE_DB} dB")
+
+    # Model against ngspice
+    for cell, corner, state, db, deg in sized.misses:
+        lines.append(f"{cell} at {corner}, {state} state: prediction {db:.3f} dB and {deg:.2f} deg from ngspice, "
+                     f"tolerance {verify.ACCEPT_DB} dB and {verify.ACCEPT_DEG} deg")
+    for name, moved in sized.recentred.items():
+        if not moved.reached:
+            _, step = recentre.nearest(moved.trials, moved.target_db)
+            lines.append(f"{name}: ngspice re-centring kept a step of {step:.3f} dB at tt and "
+                         f"{frequencies[1] / 1e9:g} GHz, target {moved.target_db:.3f} dB within "
+                         f"{recentre.TOLERANCE_DB} dB")
+
+    # Block at its worst corner
+    if rows and not sized.block:
+        lines.append("no block prediction to hold against the locked rows")
+    if sized.block:
+        for row in rows:
+            value = sized.block.get(row["figure"])
+            if value is None:
+                lines.append(f"locked row {row['name']}: the block prediction has no {row['figure']}")
+                continue
+            shown = f"{value} {row['unit']}" if isinstance(value, int) else f"{value:.3f} {row['unit']}"
+            if "min" in row and not value >= row["min"]:
+                lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (schematic), "
+                             f"limit at least {row['min']:g} {row['unit']}")
+            if "max" in row and not value <= row["max"]:
+                lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (schematic), "
+                             f"limit at most {row['max']:g} {row['unit']}")
+        ports = (sized.block["s11_max_db"], sized.block["s22_max_db"])
+        if not all(value <= order.REFLECTION_TARGET for value in ports):
+            lines.append(f"cell order: reflection {ports[0]:.2f} dB at rfin and {ports[1]:.2f} dB at rfout at worst, "
+                         f"target at most {order.REFLECTION_TARGET:g} dB")
+
+    # Extracted re-centring
+    for name, result in (extracted or {}).items():
+        if not result.reached or result.phase_reached is False:
+            lines.append(f"{name} on its extracted layout: {result.note}")
+    return lines
+
+
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, numbers.Real) and math.isfinite(value)
+
+
 # DESIGN FILE
 
-def command(kit):
-    return f"simstep size --all --kit {kit.name}"
+def command(kit, correction_from=study.CORRECTION_FROM):
+    words = f"simstep size --all --kit {kit.name}"
+    if correction_from != study.CORRECTION_FROM:
+        words += f" --correction-from {correction_from:g}"
+    return words
 
 
 def _value(value):
@@ -146,7 +251,7 @@ UNITS = {
 def text(sized):
     kit, design = sized.kit, sized.design
     edges = (0, 2)
-    lines = [f"# Generated by `{command(kit)}`. Do not edit by hand.",
+    lines = [f"# Generated by `{command(kit, sized.correction_from)}`. Do not edit by hand.",
              f"kit = {_value(design['kit'])}", f"z0 = {_value(design['z0'])}", f"band = {_value(design['band'])}"]
     if "order" in design:
         lines.append("order = [" + ", ".join(_value(name) for name in design["order"]) + "]  # rfin to rfout")

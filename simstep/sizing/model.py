@@ -10,7 +10,6 @@ from simstep.kit import ROOT
 
 Z0 = 50.0
 STATES = ("ref", "att")
-R_ON_LIMIT = 0.02           # triode R_ON against the measured one, relative
 
 SWITCH_TERMINALS = ("d", "g", "s", "b")
 CAPACITOR_TERMINALS = ("plate", "g", "b")
@@ -22,6 +21,7 @@ KINDS = {                   # device, terminals, gate bias
 FINGERS = {"switch": 64, "gate_capacitor": 40}     # widest device characterised
 BAND = (1e8, 2e10)          # Hz, the bands the tool accepts
 POINTS = 10                 # per decade
+LINE_RESIDUAL = 0.01        # relative, of the segment capacitance line
 SWEEP_FILE = "sweep.raw"
 DIRECT_FILE = "direct.raw"
 
@@ -123,37 +123,24 @@ class SwitchModel:
             switch, capacitor = entry["switch"], entry["gate_capacitor"]
             self.vdd = _number(entry["vdd"], f"{corner_name}.vdd")
             self.l = _number(kit["switch"]["l"], "the kit's switch l")
-            self.capacitor_w = _number(kit["gate_capacitor"]["w"], "the kit's gate capacitor w")
-            self.mu_n_cox = _number(switch["mu_n_cox"], f"{corner_name}.switch.mu_n_cox")
             self.vth = _number(switch["vth"], f"{corner_name}.switch.vth", positive=False)
             self.r_on_w = _number(switch["r_on_w"], f"{corner_name}.switch.r_on_w")
-            self.c_off_per_um = _number(switch["c_off"], f"{corner_name}.switch.c_off") * 1e-15
             self.c_g_per_um = _number(switch["c_g"], f"{corner_name}.switch.c_g") * 1e-15
             self.c_vdd = _number(capacitor["c_vdd"], f"{corner_name}.gate_capacitor.c_vdd") * 1e-15
         except (KeyError, TypeError) as error:
             raise ModelError(f"the characterisation table at {corner_name} has no {error}") from None
         if self.vdd <= self.vth:
             raise ModelError(f"{corner_name}: the fitted threshold {self.vth} V is not below vdd {self.vdd} V")
-        fitted = self.r_on(1.0)
-        if abs(fitted / self.r_on_w - 1) > R_ON_LIMIT:
-            raise ModelError(f"{corner_name}: the triode R_ON*W {fitted:.4g} ohm*um is more than {R_ON_LIMIT:.0%} "
-                             f"from the measured {self.r_on_w:.4g}")
         self.entry = entry
         self.devices = None
 
     def r_on(self, w_um):
-        """Deep triode at VDS = 0 and VGS = vdd."""
-        return self.l / (self.mu_n_cox * _number(w_um, "a switch width") * (self.vdd - self.vth))
-
-    def c_off(self, w_um):
-        return self.c_off_per_um * _number(w_um, "a switch width")
+        """As measured, small-signal at VGS = vdd and VDS = 0. The triode fit is good to 10 % only, so it serves
+        the half-charged gate alone."""
+        return self.r_on_w / _number(w_um, "a switch width")
 
     def c_gate(self, w_um):
         return self.c_g_per_um * _number(w_um, "a switch width")
-
-    def pair_c(self, w_um):
-        """Two gate capacitors of width w in series, each at its inverted value scaled by area."""
-        return self.c_vdd * _number(w_um, "a gate capacitor width") / self.capacitor_w / 2
 
     def terminal_y(self, kind, w_um, frequencies):
         """Terminal admittance matrix of a device as the netlist draws it, the on switch's channel left out."""
@@ -459,19 +446,29 @@ def measure_supplement(kit, corner, folder):
                         y = y - current(direct, source)[0].real
                     c[nf - 1, :, row, column] = y.imag / omega * 1e15
                     g[nf - 1, :, row, column] = y.real * 1e6
-        for k, terminal in enumerate(terminals):
-            if not np.all(c[:, :, k, k] > 0):
-                raise spice.SpiceError(f"{corner['name']}: the {kind} capacitance at {terminal} "
-                                       "is not positive over the sweep")
+        check_capacitance(corner["name"], kind, terminals, c)
         found[kind] = {"c": c, "g": g}
 
     at = int(np.argmin(np.abs(frequency - setup["frequency"])))
     femtofarads = [current(sweep, f"vseg{k}")[at].imag / omega[at] * 1e15 for k in range(len(setup["lengths"]))]
-    heads, per_um, residual = characterise.line_fit(setup["lengths"], femtofarads)
-    if not per_um > 0 or residual > 0.01:
-        raise spice.SpiceError(f"{corner['name']}: the segment capacitance is no line in length "
-                               f"(residual {residual:.2g})")
+    heads, per_um = segment_line(corner["name"], setup["lengths"], femtofarads)
     return {"device_y": found, "rf_segment": {"c_heads": heads, "c_per_um": per_um}}
+
+
+def check_capacitance(corner_name, kind, terminals, c):
+    """Refuses a device whose capacitance at a driven terminal is not positive at every finger count and frequency."""
+    for k, terminal in enumerate(terminals):
+        if not np.all(np.asarray(c)[:, :, k, k] > 0):
+            raise spice.SpiceError(f"{corner_name}: the {kind} capacitance at {terminal} is not positive over the sweep")
+
+
+def segment_line(corner_name, lengths, femtofarads):
+    """(c_heads, c_per_um) of the segment capacitance, refused unless it rises on a straight line in length."""
+    heads, per_um, residual = characterise.line_fit(lengths, femtofarads)
+    if not per_um > 0 or not residual <= LINE_RESIDUAL:
+        raise spice.SpiceError(f"{corner_name}: the segment capacitance is no rising line in length "
+                               f"(slope {per_um:.3g} fF/um, residual {residual:.3g}, limit {LINE_RESIDUAL:g})")
+    return heads, per_um
 
 
 def load_table(kit, folder=None):

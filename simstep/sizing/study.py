@@ -49,15 +49,24 @@ def choose(results):
     return chosen, f"{TITLES[chosen]}: {reason}."
 
 
+def cores():
+    """Cores this process may run on, which taskset or a container can hold below the machine's count."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
 def _size(job):
-    kit, table, variant, step_db, band, bias = job
-    return optimise.optimise(kit, table, variant, step_db, band, correction=step_db >= CORRECTION_FROM, bias=bias)
+    kit, table, variant, step_db, band, bias, correction_from = job
+    return optimise.optimise(kit, table, variant, step_db, band, correction=step_db >= correction_from, bias=bias)
 
 
-def study(kit, table, steps, band, bias=None, workers=None):
-    """{step: {"results": {variant: Sized}, "chosen": variant, "reason": sentence}} for every step and form."""
-    jobs = [(kit, table, variant, step_db, tuple(band), bias) for step_db in steps for variant in optimise.VARIANTS]
-    workers = workers or min(len(jobs), os.cpu_count() or 1, 5)
+def study(kit, table, steps, band, bias=None, workers=None, correction_from=CORRECTION_FROM):
+    """{step: {"results": {variant: Sized}, "chosen": variant, "reason": sentence}} for every step and form;
+    steps from correction_from dB up are sized with the correction pair where the form has one."""
+    jobs = [(kit, table, variant, step_db, tuple(band), bias, correction_from)
+            for step_db in steps for variant in optimise.VARIANTS]
+    workers = workers or min(len(jobs), cores(), 5)
     if workers > 1:
         with ProcessPoolExecutor(max_workers=workers) as pool:
             sized = list(pool.map(_size, jobs))

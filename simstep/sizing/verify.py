@@ -34,7 +34,7 @@ def frequencies_of(frequencies):
 
 def deck(kit, design, name, corner, frequencies):
     """Both states of one cell's schematic at one corner, driven from each port in turn with 50 ohm ports."""
-    return two_port_deck(kit, netlist.cell_netlist(kit, design, name), name, corner, frequencies)
+    return two_port_deck(kit, netlist.cell_netlist(kit, design, name, header=False), name, corner, frequencies)
 
 
 def two_port_deck(kit, subcircuit, name, corner, frequencies):

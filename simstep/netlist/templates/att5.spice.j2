@@ -1,3 +1,4 @@
+{% include "generated.spice.j2" %}
 {% for text in cells %}
 {{ text }}
 {% endfor %}

@@ -1,4 +1,5 @@
 {% import "parts.j2" as part with context -%}
+{% if header %}{% include "generated.spice.j2" %}{% endif %}
 * {{ name }}: {{ title }}, {{ cell.step_db }} dB
 .subckt {{ name }} rfin rfout c cb vdd vss
 

@@ -1,4 +1,4 @@
-# Frozen copy of the hand-sized pi design of step8db, kept as a test input for the pi netlist and its arrays.
+# Frozen copy of an earlier pi design of step8db, sized by re-centring on the extracted cell bench at tt, kept as a test input for the pi netlist and its arrays.
 kit = "sky130"
 z0 = 50.0
 

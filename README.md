@@ -1,8 +1,20 @@
 # simstep
 
-simstep sizes switched step attenuators and compiles them into layouts that pass sign-off. The product is a 5-bit attenuator (0.5, 1, 2, 4 and 8 dB cells, 15.5 dB range, 1 to 3 GHz, 50 Ω) with the same topology on sky130A and ihp-sg13g2. Every cell is a matched pad with a bypass switch, a pad switch in series with the series arm and two shunt arms, each switch an nfet in its own isolated p-well, every RF resistor an array of one unit poly segment.
+simstep sizes switched step attenuators and compiles them into layouts that pass sign-off. The product is att5, a 5-bit attenuator (0.5, 1, 2, 4 and 8 dB cells, 15.5 dB range, 1 to 3 GHz, 50 Ω), to be signed off with the same topology on sky130A and ihp-sg13g2. Each cell has a bypass switch that conducts in the reference state and an attenuation path that conducts in the attenuation state. On sky130A the 0.5, 1 and 2 dB cells are pi pads whose series arm is the pad switch itself, the 4 dB cell is a bridged T with a correction pair across its shunt arm, and the 8 dB cell is a switched path through a fixed pi pad. Every switch is an nfet in its own isolated p-well, and every RF resistor is an array of one unit poly segment.
 
-On sky130A the five cells and att5 are sized by `simstep size`, drawn by the tiler and pass DRC, LVS and extraction through `signoff`. After extraction att5 meets the range and S11 rows and misses the monotonic-states, RMS error, RMS phase and reference-loss rows. The figures are in doc/att5_sky130.md, and everything still open, the second kit among it, is listed in signoff/pending.
+On sky130A the five cells and att5 are sized by `simstep size`, drawn by the tiler and pass DRC, LVS and extraction through `signoff`. After extraction att5 meets the range and S11 rows and misses the monotonic-states, RMS error, RMS phase and reference-loss rows, and the switching row has no bench yet. The schematic block already misses the range, RMS error and RMS phase rows at its worst corner. The figures are in doc/att5_sky130.md, and everything still open, the second kit among it, is listed in signoff/pending.
+
+## att5 ports
+
+| port | direction | function |
+|---|---|---|
+| rfin, rfout | RF | 50 Ω input and output |
+| c0 to c4 | input | bit k selects the 0.5·2^k dB cell (c0 is the 0.5 dB cell, c4 the 8 dB cell); high attenuates |
+| c0b to c4b | input | complement of each bit, which drives the bypass switch |
+| vdd | supply | 1.8 V, for the well bias and the correction pair's gates |
+| vss | ground | substrate and RF ground |
+
+The code of a state is the sum of 2^k over the high bits, and its nominal attenuation is 0.5 dB times the code, relative to state 0.
 
 ## Set-up
 
@@ -13,14 +25,18 @@ make        # creates the Python 3.11 environment in .venv and builds the cells 
 make test   # creates the environment and runs the tests
 ```
 
-Other targets: `make build KIT=sky130`, `make views KIT=sky130` (copies the built schematics into views/ for a commit), `make signoff` and `make clean`.
+Other targets: `make build KIT=sky130`, `make views KIT=sky130` (copies the built schematics into views/ for a commit), `make signoff`, `make attempt DESIGN=FILE` and `make clean`.
+
+RUN_TIMES
 
 ## Tools
 
-The project needs these tools of the machine, which `.ci/run` looks for and does not install:
+The project needs these tools of the machine:
 
 - `signoff`, the sign-off command. It runs DRC, LVS, extraction and the benches on the extracted netlists at the locked corners. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 - ngspice 45, Magic, netgen and KLayout, and the PDKs under `$PDK_ROOT`.
+
+`.ci/run` installs make and coreutils from Debian when they are missing and creates the Python environment with `make test`. The EDA tools, `signoff`, Python 3.11 and the PDKs come with the machine, so `.ci/run` stops with one line when one of them is missing.
 
 LVS on both kits is the lvs check of `signoff`, which extracts with Magic and compares with netgen. We do not run ihp-sg13g2's KLayout LVS deck as a second LVS, because the project writes no runner for a check that the sign-off command makes.
 
@@ -28,28 +44,65 @@ Every package that the specification names is installed from PyPI as named (nump
 
 ## Sizing
 
-`simstep size --step 8 --band 1e9 3e9 --kit sky130` sizes one cell and prints the chosen form, the drawn arrays, the switch widths, the bias resistors and the predicted step, reference loss, phase step and S11 at each corner and band edge. `simstep size --all --kit sky130` sizes the five cells of att5 and writes designs/att5_sky130.toml, which the netlister and the tiler read. `--no-spice` leaves out the last pass on ngspice.
+`simstep size --step 8 --band 1e9 3e9 --kit sky130` sizes one cell and prints the chosen form, the drawn arrays, the switch widths, the bias resistors and the predicted step, reference loss, phase step and S11 at each corner and band edge. `simstep size --all --kit sky130` sizes the five cells of att5 and the cell order and writes designs/att5_sky130.toml, which the netlister and the tiler read. `--no-spice` leaves out the last pass on ngspice, and `--correction-from DB` sets the least step whose forms are studied with a correction pair (4 dB by default).
 
-For each step the tool sizes five forms (pi, pi whose pad switch is the series arm, T, bridged T and switched path) with a bounded, seeded differential-evolution optimiser over the three corners, and keeps the form with the least worst-corner step error. Each cell is predicted as a cascade of ABCD two-ports of the drawn arrays and of the switches and correction pairs, whose small-signal admittances are measured in ngspice per finger count. The last pass runs ngspice on the cell's schematic netlist at the three corners and re-centres the segment length on it. With `--extracted` the tool then draws each cell, extracts it with `signoff extract` and re-centres it on its extracted netlist at tt, recording every trial in the design. The committed design was written without that pass (doc/att5_sky130.md gives both attempts).
+For each step the tool sizes five forms (pi, pi whose pad switch is the series arm, T, bridged T and switched path) with a bounded, seeded differential-evolution optimiser over the three corners, and keeps the form with the least worst-corner step error. Each cell is predicted as a cascade of ABCD two-ports of the drawn arrays and of the switches and correction pairs, whose small-signal admittances are measured in ngspice per finger count. The last pass runs ngspice on the cell's schematic netlist at the three corners and re-centres the segment length on it. With `--extracted` the tool then draws each cell, extracts it with `signoff extract` and re-centres it on its extracted netlist at tt, recording every trial in the design. The block figures and the cell order it prints with `--extracted` are still those of the schematic pass.
 
-The tool states its accuracy as 0.05 dB in |S21| and 0.5 deg in phase against ngspice on the schematic netlist, per cell and state, at each corner, from 1 to 3 GHz. tests/test_acceptance.py holds every cell of the sized design to it. The schematic netlist carries the drawn junction areas but none of the layout's wiring, so the extracted cell differs from the prediction by more than this (see doc/step8db_sky130.md).
+`simstep size` keeps its working files under build/size/KIT (the model's device measurements, each cell's ngspice re-centring runs and, with `--extracted`, each cell's extraction project). Its exit status is:
+
+| status | meaning |
+|---|---|
+| 0 | every figure of the tool's own meets the locked ac rows and the tool's targets |
+| 1 | an error, such as an unknown kit, a bad band or an unreadable limits file; nothing is written |
+| 2 | the command line was refused |
+| 3 | the design was written, but some figure misses a locked row or a target of the tool; the misses are listed at the end under MISSED |
+
+The targets are the per-cell step spread over the corners, the spread and sum of state 31, the prediction tolerance below, the ngspice re-centring target, the -12 dB reflection target of the cell order and, with `--extracted`, the extracted step and phase targets.
+
+`simstep predict --kit sky130 [--design FILE] [--spice tt ss_hot ff_cold]` prints the tool's block figures of a design at every sign-off corner and, with `--spice`, the same figures from ngspice on the block's schematic at the given corners, with the largest difference per state. It exits 3 when the block misses a locked ac row at its worst corner or the comparison misses its tolerance.
+
+The tool states its accuracy against ngspice on the schematic netlist, from 1 to 3 GHz at each corner:
+
+| what | tolerance |
+|---|---|
+| each cell, each state: \|S21\| and phase | 0.05 dB and 0.5 deg |
+| att5, each of the 32 states: \|S21\| and phase | 0.05 dB and 0.5 deg |
+| att5, each state: \|S11\| and \|S22\|, each clamped at -30 dB | 0.5 dB |
+| att5: range, RMS error and reference loss | 0.05 dB |
+| att5: RMS phase | 0.5 deg |
+| att5: S11 and S22 maxima | 0.5 dB |
+| att5: monotonic states | equal |
+
+tests/test_acceptance.py holds every cell of the committed design to it at three corners, and tests/test_block_prediction.py holds the att5 cascade at tt. The schematic netlist carries the drawn junction areas but none of the layout's wiring and no pocket junctions, so the extracted block differs from the prediction by more than this (doc/att5_sky130.md).
 
 ## Kit characterisation
 
-`simstep characterise --kit sky130` runs ngspice on the kit's models at the three locked corners and writes simstep/kits/sky130_characterisation.toml: the switch's R_ON·W, a deep-triode fit (µnCox and Vth), C_OFF and C_G per um, the C–V of the gate capacitor and straight-line fits of the unit RF segment and the bias resistor. The file is generated and says so. The tests hold R_ON to the fitted triode formula, the inverted gate capacitance to Cox by hand, C_OFF to a transient charge run and every drawn array to ngspice at the three corners.
+`simstep characterise --kit sky130` runs ngspice on the kit's models at the three locked corners and writes simstep/kits/sky130_characterisation.toml: the switch's small-signal R_ON·W at VDS = 0, a deep-triode fit (µnCox and Vth), C_OFF and C_G per um, the C–V of the gate capacitor and straight-line fits of the unit RF segment and the bias resistor. The file is generated and says so. µnCox and Vth are fitted on gate voltages below vdd at VDS = 10 mV, and the characterisation refuses a fit whose R_ON misses ngspice by more than 10 % at VGS = vdd and VDS = 50 mV, a point that the fit does not use. The sizing model takes R_ON at vdd as measured and uses the fit only for a gate part-way through a transition. The tests hold the inverted gate capacitance to Cox by hand, C_OFF to a transient charge run and every drawn array to ngspice at the three corners.
+
+## Design attempts
+
+The committed design, designs/att5_sky130.toml, is attempt 1. Attempts 2 and 3 are kept as design files under designs/attempts/, each headed by the command that sized it, and any of them is built into build/attempt/NAME and measured with the ac bench after extraction by
+
+```
+make attempt DESIGN=designs/attempts/att5_sky130_attempt2.toml
+```
+
+`make attempt DESIGN=designs/att5_sky130.toml` measures attempt 1 the same way. doc/att5_sky130.md gives the figures of all three.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| simstep/ | the package: kit loader and kit descriptions, closed-form pads, netlister, tiler, characterisation |
-| designs/ | sized designs, one per kit |
-| views/ | committed schematic views, held to the rebuilt ones by sign-off |
-| benches/ | ngspice decks |
+| simstep/ | the package: kit loader and kit descriptions, characterisation, closed-form pads, netlister, tiler, sizing tool |
+| designs/ | the committed design of each kit, and recorded attempts under designs/attempts/ |
+| views/ | committed schematic views, generated by `simstep build` and held to the rebuilt ones by sign-off |
+| benches/ | ngspice decks and their post scripts |
 | signoff/ | sign-off configurations, the locked limits (copied, never edited) and the pending list |
-| tests/ | pytest tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |
-| doc/ | design review table |
+| tests/ | pytest tests, with cases/ for the inputs we write (no file from elsewhere is used yet, so there is no fixtures/ folder) |
+| doc/ | the design review table and the notes on att5 |
 
 ## Sign-off
 
 `make signoff` builds the cells and runs `signoff run signoff/att5_sky130.toml`. The configuration includes the locked limits and lists the five cells, step4db_nocorr (step4db without its correction pair) and att5, all drawn and extracted with `parasitics = "rc"`. The ac bench benches/ac.sp runs att5's 32 states in one ngspice process, and its post script benches/ac_post.py prints the figures of the ac rows, at tt, ss_hot and ff_cold and in 40 mismatch samples. The cell bench benches/cell_ac.sp prints step8db alone and the phase step of step4db with and without its pair, as stretch rows of our own that gate nothing. The open items are in signoff/pending, which CI prints.
+
+`make test` and `make signoff` write under build/: the tests' own sign-off runs of stand-in cells go to build/signoff/CASE, the sign-off run to build/signoff/att5_sky130, and `simstep size` and `simstep predict` to build/size/KIT and build/predict/KIT.
