@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is one finding of the design review of the architecture, worked as a concrete case. Findings 1 to 9 were made before any design work, findings 10 to 17 on the first drawn att5 (attempt 1). The failing cases are given as the review worked them. The last column names the test or run of this project that covers each one, or says that the covering part is not yet built. Figures after extraction in that column come from `signoff run signoff/att5_sky130.toml` on commit 4dcf9ab, and schematic figures of the block from `simstep predict` on the same design.
+Each row below is one finding of the design review of the architecture, worked as a concrete case. Findings 1 to 9 were made before any design work, findings 10 to 17 on the first drawn att5 (attempt 1). The failing cases are given as the review worked them. The last column names the test or run of this project that covers each one, or says that the covering part is not yet built. Figures after extraction in that column come from `signoff run signoff/att5_sky130.toml` on commit 8382449, and schematic figures of the block from `simstep predict` on the same design.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ PORTS = ["rfin", "rfout", "c0", "c1", "c2", "c3", "c4", "c0b", "c1b", "c2b", "c3
 METALS = ("met1", "met2", "met3", "met4", "met5")
 LAYOUTS = []
 
-# the first hand-sized pi cell, drawn under all five names so that every cell is a form the tiler draws
+# the first pi cell, sized on its extracted cell bench, drawn under all five names so that every cell is a form the tiler draws
 PI = {"form": "pi", "segment_l": 5.6, "series": {"series": 1, "parallel": 7}, "shunt": {"series": 1, "parallel": 4},
       "w_bypass": 200.0, "w_pad": 200.0, "w_shunt": 280.0, "correction": True, "correction_w": 55.0}
 

@@ -12,13 +12,29 @@ att5 is a cascade of five cells between rfin and rfout, in the order step8db, st
 | step4db | bridged T | bridge 1 x 11, arms 1 x 6, shunt 1 x 4 (4.93 um) | Sb 400, Sa 400, Ssh 390 | 60 um |
 | step8db | switched path | series 1 x 11, shunts 1 x 4 (5.12 um) | Sb 120, Sa1 and Sa2 120 | none |
 
-R_gate is 47.0 kOhm (6.395 um of res_xhigh_po_0p35), sized for a predicted settling of 49.9 ns at tt on the largest gate. R_body, R_well and the pair's gate resistor are 20.0 kOhm. The values are in designs/att5_sky130.toml, written by `simstep size --all --kit sky130`.
+R_gate is 47.0 kOhm (6.395 um of res_xhigh_po_0p35), sized for a predicted settling of 49.9 ns at tt on the largest gate. R_body, R_well and the pair's gate resistor are 20.0 kOhm. The values are in designs/att5_sky130.toml, which `simstep size --all --kit sky130` wrote at commit aad5164. At commit 8382449 the characterisation measures R_ON as a small-signal figure at VDS = 0, 0.3 % below the earlier 10 mV figure, and the optimiser then lands on another design (order step2db, step1db, step0p5db, step8db, step4db, R_gate 6.38 um). That design is the schematic pass of attempt 2 below. The committed design stays as it was, because it is the one the sign-off run measures.
 
-On the schematic netlist the tool predicts every cell within 0.005 dB and 0.03 deg of ngspice at the three corners. The schematic carries the drawn junction areas but no wiring, and after extraction every cell steps more than predicted at 1 GHz and less at 3 GHz.
+This design is attempt 1. Attempts 2 and 3 are kept in designs/attempts/, and the README says how any of them is built and measured.
+
+## Schematic block
+
+From `simstep predict --kit sky130 --spice tt ss_hot ff_cold` at commit 8382449: the tool's cascade of its cell models and ngspice on the schematic netlist of att5, over the 32 states at 21 points from 1 to 3 GHz.
+
+| row | limit | cascade tt | cascade ss_hot | cascade ff_cold | ngspice tt | ngspice ss_hot | ngspice ff_cold |
+|---|---|---|---|---|---|---|---|
+| range (dB) | at least 15.5 | 15.559 | 15.613 | 15.284 | 15.558 | 15.610 | 15.282 |
+| monotonic states | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| RMS attenuation error (dB) | at most 0.3 | 0.230 | 0.305 | 0.117 | 0.230 | 0.304 | 0.118 |
+| RMS phase (deg) | at most 3 | 3.90 | 4.07 | 3.69 | 3.91 | 4.07 | 3.70 |
+| reference loss (dB) | at most 4 | 2.16 | 2.84 | 1.41 | 2.16 | 2.85 | 1.41 |
+| S11 (dB) | at most -10 | -14.70 | -13.36 | -14.76 | -14.67 | -13.34 | -14.76 |
+| S22 (dB, stretch) | at most -10 | -14.25 | -13.33 | -12.65 | -14.21 | -13.30 | -12.65 |
+
+The schematic block already misses three rows at its worst corner: the range at ff_cold (15.28 dB), the RMS error at ss_hot (0.305 dB) and the RMS phase at every corner (4.07 deg at worst). The sum of the isolated cell steps, at least 15.67 dB in the corner table of the `simstep size --all` run that wrote the design, is no measure of the range, because the cells load one another. The cascade agrees with ngspice per state within 0.005 dB and 0.1 deg in S21 and 0.07 dB in S11 and S22 at all three corners, well inside the tool's stated tolerance (README, Sizing).
 
 ## Block figures after extraction (attempt 1)
 
-From `signoff run signoff/att5_sky130.toml` on commit d106bd0, extracted with `parasitics = "rc"`, 40 mismatch samples at tt.
+From `signoff run signoff/att5_sky130.toml` on commit 8382449, extracted with `parasitics = "rc"`, 40 mismatch samples at tt. The same figures came out on commits 4dcf9ab and d106bd0, where the design was first drawn.
 
 | row | limit | tt | ss_hot | ff_cold | 40 samples, worst | status |
 |---|---|---|---|---|---|---|
@@ -31,45 +47,47 @@ From `signoff run signoff/att5_sky130.toml` on commit d106bd0, extracted with `p
 | S22 (dB, stretch) | at most -10 | -10.59 | -10.86 | -10.23 | | met |
 | area (um2, stretch) | at most 50000 | 27255 | | | | met |
 
-At tt the steps of the single bits in the block are 0.641, 1.195, 2.390, 4.008 and 8.468 dB at 1 GHz and 0.471, 1.005, 2.056, 3.786 and 8.252 dB at 3 GHz, and their phase steps at 3 GHz are +1.0, +2.0, +3.4, +1.0 and +3.8 deg. At 1 GHz the three smaller cells together (4.23 dB) exceed step4db, so states 8 and 24 are not monotonic. All cells lead in phase, and only step4db has a correction pair. The reference loss rises from 2.7 dB at 1 GHz to 4.2 dB at 3 GHz at tt.
+The steps of the single bits below are read from the ac bench's forward.txt at tt in that run (states 1, 2, 4, 8 and 16 against state 0).
 
-The cell bench prints step8db alone and the correction pair of step4db. At 3 GHz and tt, step4db's phase step is +1.54 deg with its pair and +5.86 deg without it. step8db alone steps 8.36, 8.34 and 8.31 dB at 1, 2 and 3 GHz at tt and loses 0.87 to 0.95 dB in its reference state.
+| cell | step at 1 GHz (dB) | step at 3 GHz (dB) | phase step at 3 GHz (deg) |
+|---|---|---|---|
+| step0p5db | 0.641 | 0.471 | +1.0 |
+| step1db | 1.195 | 1.005 | +2.0 |
+| step2db | 2.390 | 2.056 | +3.4 |
+| step4db | 4.008 | 3.786 | +1.0 |
+| step8db | 8.468 | 8.252 | +3.8 |
 
-## Attempt 2: cells re-centred on their extracted layouts
+At 1 GHz the three smaller cells together (4.23 dB) exceed step4db, so states 8 and 24 are not monotonic. Every cell leads in phase, and only step4db has a correction pair. The reference loss rises from 2.69 dB at 1 GHz to 4.18 dB at 3 GHz at tt, and reaches 4.86 dB at ss_hot.
 
-`simstep size --all --kit sky130 --extracted` moves each cell's segment length (and step4db's pair) until its extracted step at tt and 2 GHz is the nominal step plus its share of the 0.1 dB range spare. The extracted cells then step 0.548/0.507/0.474, 1.063/1.008/0.943, 2.088/2.013/1.913, 4.089/4.025/4.007 and 8.075/8.056/8.027 dB at 1/2/3 GHz. The block built from them (`signoff sim signoff/att5_sky130.toml ac` in a scratch copy) gave:
+The cell bench of the same run prints step8db alone and the correction pair of step4db. At 3 GHz and tt, step4db's phase step is +1.54 deg with its pair and +5.86 deg without it. step8db alone steps 8.36, 8.34 and 8.31 dB at 1, 2 and 3 GHz at tt.
 
-| row | tt | ss_hot | ff_cold | 40 samples, worst |
-|---|---|---|---|---|
-| range (dB) | 14.80 | 14.91 | 14.65 | 14.79 |
-| monotonic states | 32 | 32 | 32 | 32 |
-| RMS attenuation error (dB) | 0.371 | 0.297 | 0.469 | 0.381 |
-| RMS phase (deg) | 4.44 | 3.81 | 5.26 | 4.47 |
-| reference loss (dB) | 4.24 | 4.90 | 3.46 | 4.24 |
-| S11 (dB) | -11.75 | -11.03 | -11.27 | -11.74 |
+## Attempts 2 and 3
 
-It trades the range row, which attempt 1 meets, for the states row, so it is not committed. Every cell's step falls from 1 to 3 GHz, by up to 0.18 dB, and state 31 falls by about 0.5 dB, so no single centring holds both the range at 3 GHz and the RMS error at 1 GHz. The next attempt has to flatten the cells over the band (correction pairs in every cell, smaller switches) before it re-centres them.
+Both attempts were sized at commit 8382449, built and measured there with `make attempt DESIGN=...`, which runs `signoff sim signoff/att5_sky130.toml ac` on the extracted block at the three corners and in 40 mismatch samples. `make attempt` exits non-zero when a row misses, after printing every figure.
 
-## Attempt 3: a correction pair in every cell
+Attempt 2 (designs/attempts/att5_sky130_attempt2.toml, `simstep size --all --kit sky130 --extracted`) re-centres each cell's segment length and correction pair on its extracted layout at tt and 2 GHz after the schematic pass. Its 4 dB and 8 dB cells came out as pi pads with correction pairs of 25 and 55 um. The extracted pass could not reach step8db's target phase step in 10 trials and kept the nearest trial.
 
-With the study giving every cell a correction pair where its form has one (every cell but the switched-path step8db), then the extracted pass, the small cells came out with 5 to 10 um pairs and step2db with narrower switches (bypass 70 um). The block built from them (scratch copy, `signoff sim signoff/att5_sky130.toml ac`) gave:
+Attempt 3 (designs/attempts/att5_sky130_attempt3.toml, the same command with `--correction-from 0.5`) studies every form with a correction pair, so every cell carries one (5 to 55 um).
 
-| row | tt | ss_hot | ff_cold | 40 samples, worst |
-|---|---|---|---|---|
-| range (dB) | 15.10 | 15.22 | 14.94 | 15.09 |
-| monotonic states | 32 | 32 | 32 | 32 |
-| RMS attenuation error (dB) | 0.242 | 0.205 | 0.321 | 0.250 |
-| RMS phase (deg) | 2.62 | 2.03 | 3.55 | 2.65 |
-| reference loss (dB) | 5.11 | 5.94 | 4.15 | 5.11 |
-| S11 (dB) | -10.44 | -9.62 | -10.28 | -10.43 |
+| row | limit | attempt 2: tt | ss_hot | ff_cold | 40 samples | attempt 3: tt | ss_hot | ff_cold | 40 samples |
+|---|---|---|---|---|---|---|---|---|---|
+| range (dB) | at least 15.5 | 15.266 | 15.533 | 14.910 | 15.250 | 15.300 | 15.526 | 14.999 | 15.270 |
+| monotonic states | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| RMS attenuation error (dB) | at most 0.3 | 0.170 | 0.268 | 0.346 | 0.174 | 0.143 | 0.406 | 0.271 | 0.154 |
+| RMS phase (deg) | at most 3 | 2.15 | 1.90 | 2.54 | 2.16 | 2.25 | 2.28 | 1.89 | 2.27 |
+| reference loss (dB) | at most 4 | 3.82 | 4.29 | 3.27 | 3.82 | 4.28 | 4.79 | 3.70 | 4.29 |
+| S11 (dB) | at most -10 | -9.17 | -9.18 | -9.07 | -9.16 | -8.63 | -8.25 | -8.31 | -8.63 |
+| S22 (dB, stretch) | at most -10 | -8.58 | -8.10 | -8.32 | -8.57 | -9.48 | -9.16 | -9.37 | -9.47 |
 
-The pairs bring the phase and the RMS error close to their limits, but they load the line: the range falls below 15.5 dB, S11 passes -10 dB at ss_hot and the loss rises by about 1 dB. Attempt 3 loses two rows that attempt 1 meets, so attempt 1 stays committed. The reference loss is the common limit of all three attempts: the drawn switches extract at about 1.5 times their schematic on-resistance, and the loss must come down (smaller drawn contact resistance, fewer and smaller switches per cell) before the correction pairs can be afforded.
+Both attempts meet the states and RMS phase rows and come close to the RMS error, but lose the range and S11 rows, which attempt 1 meets. Attempt 1 therefore stays committed. The large correction pairs that flatten the extracted cells load the line, so S11 falls below -10 dB, and at ff_cold the range falls under 15.5 dB. Their cells, re-centred on extraction, no longer hold on the schematic: `simstep predict` gives an RMS phase of 7.8 deg (attempt 2) and 10.3 deg (attempt 3) at worst there.
+
+The reference loss is the common limit of all three attempts. The drawn switches extract with more resistance and capacitance than their schematic lines, and the tool sizes on the schematic lines. The loss must come down before the correction pairs can be afforded.
 
 ## Extraction and run time
 
 | item | value |
 |---|---|
-| att5 after extraction | 451 devices (342 nfet fingers of the switches and the correction pair, 52 RF segments, 57 bias resistors), 5,788 parasitic resistors and 2,026 capacitors |
-| ac bench, one run (32 states, both directions) | 12.6 s on one core (median of 3) |
-| cell bench, one run | about 2 s on one core |
-| checks of one `signoff run` on 6 cores | drc 31 s, pex 18 s, spec 199 s |
+| att5 after extraction (commit d106bd0) | 451 devices (342 nfet fingers of the switches and the correction pair, 52 RF segments, 57 bias resistors), 5,788 parasitic resistors and 2,026 capacitors |
+| ac bench, one run (32 states, both directions) | 12.6 s on one core (median of 3, commit d106bd0) |
+| checks of one `signoff run` on 8 cores (commit 8382449) | drc 50 s, pex 24 s, lvs 12 s, spec 151 s |
+| `make attempt` (build, extraction, 43 ac runs) on 4 cores (commit 8382449) | 5 to 6 minutes |
