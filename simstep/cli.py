@@ -209,9 +209,7 @@ def predict(arguments):
         missed += [f"{corner} {what}" + ("" if state is None else f" state {state}") + f": {value:.4f} from ngspice"
                    for what, state, value in block.misses(compared)]
 
-    rows = designs.locked_rows(kit)
-    missed += [f"{row['name']}: {figures['worst'][row['figure']]:.4f} {row['unit']} at the worst corner"
-               for row in rows if not _holds(figures["worst"][row["figure"]], row)]
+    missed += designs.row_misses(figures["worst"], designs.locked_rows(kit))
     if missed:
         print(f"MISSED ({len(missed)}):", *missed, sep="\n  ")
         return MISSED
@@ -220,10 +218,6 @@ def predict(arguments):
 
 def _cell(value):
     return f"{value:16d}" if isinstance(value, int) else f"{value:16.4f}"
-
-
-def _holds(value, row):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
 # REPORT

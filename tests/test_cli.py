@@ -502,7 +502,7 @@ def test_predict_just_past_a_row_at_either_corner_exits_3(monkeypatch, capsys, f
     fake_cascade(monkeypatch, by_corner)
     assert cli.main(["predict", "--kit", "sky130"]) == cli.MISSED
     said = capsys.readouterr().out
-    assert "MISSED (1):" in said and f"\n  {row}: " in said
+    assert "MISSED (1):" in said and f"\n  locked row {row}: block predicted " in said
 
 
 def test_predict_of_a_design_without_an_order_fails(tmp_path, capsys):

@@ -188,18 +188,7 @@ def shortfalls(sized, rows=(), extracted=None):
     if rows and not sized.block:
         lines.append("no block prediction to hold against the locked rows")
     if sized.block:
-        for row in rows:
-            value = sized.block.get(row["figure"])
-            if value is None:
-                lines.append(f"locked row {row['name']}: the block prediction has no {row['figure']}")
-                continue
-            shown = f"{value} {row['unit']}" if isinstance(value, int) else f"{value:.3f} {row['unit']}"
-            if "min" in row and not value >= row["min"]:
-                lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (schematic), "
-                             f"limit at least {row['min']:g} {row['unit']}")
-            if "max" in row and not value <= row["max"]:
-                lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (schematic), "
-                             f"limit at most {row['max']:g} {row['unit']}")
+        lines += row_misses(sized.block, rows)
         ports = (sized.block["s11_max_db"], sized.block["s22_max_db"])
         if not all(value <= order.REFLECTION_TARGET for value in ports):
             lines.append(f"cell order: reflection {ports[0]:.2f} dB at rfin and {ports[1]:.2f} dB at rfout at worst, "
@@ -209,6 +198,24 @@ def shortfalls(sized, rows=(), extracted=None):
     for name, result in (extracted or {}).items():
         if not result.reached or result.phase_reached is False:
             lines.append(f"{name} on its extracted layout: {result.note}")
+    return lines
+
+
+def row_misses(block, rows):
+    """Lines naming each locked row that the block's worst-corner figures miss; a missing figure misses."""
+    lines = []
+    for row in rows:
+        value = block.get(row["figure"])
+        if value is None:
+            lines.append(f"locked row {row['name']}: the block prediction has no {row['figure']}")
+            continue
+        shown = f"{value} {row['unit']}" if isinstance(value, int) else f"{value:.3f} {row['unit']}"
+        if "min" in row and not value >= row["min"]:
+            lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (schematic), "
+                         f"limit at least {row['min']:g} {row['unit']}")
+        if "max" in row and not value <= row["max"]:
+            lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (schematic), "
+                         f"limit at most {row['max']:g} {row['unit']}")
     return lines
 
 

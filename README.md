@@ -27,7 +27,7 @@ make test   # creates the environment and runs the tests
 
 Other targets: `make build KIT=sky130`, `make views KIT=sky130` (copies the built schematics into views/ for a commit), `make signoff`, `make attempt DESIGN=FILE` and `make clean`.
 
-RUN_TIMES
+On a clean clone at commit ea9ba6c with an empty HOME, pinned to two cores (`taskset -c 0,1`), `make` took 82 s, and `.ci/run` took 910 s: 495 s for `make test` (1,195 tests) and 415 s for `make signoff`.
 
 ## Tools
 
