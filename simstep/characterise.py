@@ -132,9 +132,10 @@ def reduce_run(kit, corner, output, sweep_path):
 
     w, l = conditions["w"], conditions["l"]
     mu_n_cox, vth = triode_fit(sweep["v-sweep"], sweep["id"], VDS, w, l, corner["vdd"])
+    res, cap = spice.passives(corner)
     entry = {
         "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
-        "res": spice.passives(corner)[0], "cap": spice.passives(corner)[1],
+        "res": res, "cap": cap,
         "switch": {
             "r_on_w": found["r_on"] * w,
             "r_held_w": found["r_held"] * w,

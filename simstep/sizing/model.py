@@ -135,8 +135,8 @@ class SwitchModel:
         self.devices = None
 
     def r_on(self, w_um):
-        """As measured, small-signal at VGS = vdd and VDS = 0. The triode fit is good to 10 % only, so it serves
-        the half-charged gate alone."""
+        """As measured, small-signal at VGS = vdd and VDS = 0. The triode fit is good to 10 % only, so the model
+        takes no more from it than Vth, for a gate part-way through a transition."""
         return self.r_on_w / _number(w_um, "a switch width")
 
     def c_gate(self, w_um):

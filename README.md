@@ -77,7 +77,7 @@ tests/test_acceptance.py holds every cell of the committed design to it at three
 
 ## Kit characterisation
 
-`simstep characterise --kit sky130` runs ngspice on the kit's models at the three locked corners and writes simstep/kits/sky130_characterisation.toml: the switch's small-signal R_ON·W at VDS = 0, a deep-triode fit (µnCox and Vth), C_OFF and C_G per um, the C–V of the gate capacitor and straight-line fits of the unit RF segment and the bias resistor. The file is generated and says so. µnCox and Vth are fitted on gate voltages below vdd at VDS = 10 mV, and the characterisation refuses a fit whose R_ON misses ngspice by more than 10 % at VGS = vdd and VDS = 50 mV, a point that the fit does not use. The sizing model takes R_ON at vdd as measured and uses the fit only for a gate part-way through a transition. The tests hold the inverted gate capacitance to Cox by hand, C_OFF to a transient charge run and every drawn array to ngspice at the three corners.
+`simstep characterise --kit sky130` runs ngspice on the kit's models at the three locked corners and writes simstep/kits/sky130_characterisation.toml: the switch's small-signal R_ON·W at VDS = 0, a deep-triode fit (µnCox and Vth), C_OFF and C_G per um, the C–V of the gate capacitor and straight-line fits of the unit RF segment and the bias resistor. The file is generated and says so. µnCox and Vth are fitted on gate voltages below vdd at VDS = 10 mV, and the characterisation refuses a fit whose R_ON misses ngspice by more than 10 % at VGS = vdd and VDS = 50 mV, a point that the fit does not use. The sizing model takes R_ON at vdd as measured, and takes only the fitted Vth, for a gate part-way through a transition. The tests hold the inverted gate capacitance to Cox by hand, C_OFF to a transient charge run and every drawn array to ngspice at the three corners.
 
 ## Design attempts
 
