@@ -65,6 +65,17 @@ class Kit:
             raise KitError(f"{path}: {error}") from None
         return limits["corner"]
 
+    def cross_corners(self):
+        """Corners that pair a MOS process with the opposite resistor and capacitor corners, run by their own bench."""
+        corners = self.data.get("cross_corner")
+        if not corners:
+            raise KitError(f"{self.path}: kit {self.name} has no cross_corner")
+        locked = {corner["name"] for corner in self.corners()}
+        for corner in corners:
+            if corner["name"] in locked:
+                raise KitError(f"{self.path}: cross corner {corner['name']} has the name of a locked corner")
+        return [dict(corner) for corner in corners]
+
 
 # FILE CONTENTS
 
@@ -86,6 +97,9 @@ NAMES = ("name", "pdk", "limits", "models", "characterisation", "devices.*", "ru
 WHOLE = ("gate_capacitor.fingers", "rules.tiler.column_contacts")
 CHECKED = ("name", "pdk", "limits", "models", "characterisation", "devices", "layers", "switch", "gate_capacitor",
            "rf_segment", "bias_resistor", "isolation", "rules")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("low", "high")
+CROSS_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 
 
 def _shown(value):
@@ -142,6 +156,37 @@ def check(data, path):
                 raise KitError(f"{path}: {table}.{key} is missing")
     for key in CHECKED:
         walk(data[key], key)
+    if "cross_corner" in data:
+        _check_cross(data["cross_corner"], path)
+
+
+def _check_cross(corners, path):
+    if not isinstance(corners, list) or not corners or not all(isinstance(corner, dict) for corner in corners):
+        raise KitError(f"{path}: cross_corner is {_shown(corners)}, not an array of tables")
+    names = set()
+    for index, corner in enumerate(corners):
+        where = f"cross_corner[{index}]"
+        for key in CROSS_KEYS:
+            if key not in corner:
+                raise KitError(f"{path}: {where}.{key} is missing")
+        for key, value in corner.items():
+            if key == "name":
+                right, kind = isinstance(value, str) and value.isidentifier(), "name"
+            elif key == "process":
+                right, kind = value in PROCESSES, f"process ({', '.join(PROCESSES)})"
+            elif key in ("res", "cap"):
+                right, kind = value in PASSIVES, f"passive corner ({', '.join(PASSIVES)})"
+            elif key == "vdd":
+                right, kind = _number(value) and value > 0, "positive number"
+            elif key == "temp":
+                right, kind = _number(value), "number"
+            else:
+                raise KitError(f"{path}: {where}.{key} is not a key of a cross corner ({', '.join(CROSS_KEYS)})")
+            if not right:
+                raise KitError(f"{path}: {where}.{key} is {_shown(value)}, not a {kind}")
+        if corner["name"] in names:
+            raise KitError(f"{path}: {where}.name \"{corner['name']}\" is given twice")
+        names.add(corner["name"])
 
 
 def _tables(value, where, path):

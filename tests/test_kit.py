@@ -124,3 +124,83 @@ def test_size_command_on_a_malformed_kit_exits_with_one_line(tmp_path):
     assert done.returncode != 0
     assert done.stderr.strip().count("\n") == 0
     assert 'rules.mos.licon is "x", not a number' in done.stderr
+
+
+# CROSS CORNERS
+
+def test_sky130_cross_corners_pair_each_mos_corner_with_the_opposite_passives():
+    corners = {corner["name"]: corner for corner in kits.load("sky130").cross_corners()}
+    assert corners == {
+        "ss_lowres": dict(name="ss_lowres", process="ss", vdd=1.62, temp=85, res="low", cap="low"),
+        "ff_highres": dict(name="ff_highres", process="ff", vdd=1.98, temp=-40, res="high", cap="high"),
+    }
+
+
+def cross_edited(tmp_path, index, key, value):
+    """The kit file copied to tmp_path with one key of its index-th cross corner set to value (None drops it)."""
+    text = KIT_FILE.read_text()
+    start = -1
+    for _ in range(index + 1):
+        start = text.index("\n[[cross_corner]]\n", start + 1)
+    at = text.index(f"\n{key} = ", start) + 1
+    end = text.index("\n", at) + 1
+    (tmp_path / "sky130.toml").write_text(text[:at] + ("" if value is None else f"{key} = {value}\n") + text[end:])
+    return tmp_path
+
+
+@pytest.mark.parametrize("index, key, value, message", [
+    (0, "res", None, "cross_corner[0].res is missing"),
+    (1, "name", None, "cross_corner[1].name is missing"),
+    (1, "temp", '"-40"', 'cross_corner[1].temp is "-40", not a number'),
+    (0, "temp", "nan", "cross_corner[0].temp is nan, not a number"),
+    (0, "vdd", "true", "cross_corner[0].vdd is True, not a positive number"),
+    (1, "vdd", "0", "cross_corner[1].vdd is 0, not a positive number"),
+    (0, "name", "3", "cross_corner[0].name is 3, not a name"),
+    (1, "name", '"ff highres"', 'cross_corner[1].name is "ff highres", not a name'),
+    (0, "process", '"sss"', 'cross_corner[0].process is "sss", not a process (tt, ss, ff, sf, fs)'),
+    (1, "process", '"FF"', 'cross_corner[1].process is "FF", not a process (tt, ss, ff, sf, fs)'),
+    (0, "res", '"typ"', 'cross_corner[0].res is "typ", not a passive corner (low, high)'),
+    (1, "cap", '"hi"', 'cross_corner[1].cap is "hi", not a passive corner (low, high)'),
+    (0, "cap", '["low"]', "cross_corner[0].cap is ['low'], not a passive corner (low, high)"),
+    (1, "name", '"ss_lowres"', 'cross_corner[1].name "ss_lowres" is given twice'),
+])
+def test_cross_corner_of_the_wrong_type_names_its_key(tmp_path, index, key, value, message):
+    with pytest.raises(kits.KitError) as error:
+        kits.load("sky130", cross_edited(tmp_path, index, key, value))
+    assert str(error.value).endswith(f"sky130.toml: {message}")
+    assert "\n" not in str(error.value)
+
+
+def test_cross_corner_with_an_unknown_key_is_refused(tmp_path):
+    folder = cross_edited(tmp_path, 1, "temp", "-40\ntemperature = 125")
+    with pytest.raises(kits.KitError, match=r"sky130.toml: cross_corner\[1\].temperature is not a key of a cross corner"):
+        kits.load("sky130", folder)
+
+
+@pytest.mark.parametrize("value, shown", [("1", "1"), ("[]", "[]"), ('["ss_lowres"]', "['ss_lowres']")])
+def test_cross_corner_that_is_not_an_array_of_tables_is_refused(tmp_path, value, shown):
+    text = KIT_FILE.read_text()
+    (tmp_path / "sky130.toml").write_text(f"cross_corner = {value}\n" + text[:text.index("\n[[cross_corner]]\n")])
+    with pytest.raises(kits.KitError) as error:
+        kits.load("sky130", tmp_path)
+    assert str(error.value).endswith(f"sky130.toml: cross_corner is {shown}, not an array of tables")
+
+
+def test_kit_without_cross_corners_has_none_to_give(tmp_path):
+    text = KIT_FILE.read_text()
+    (tmp_path / "sky130.toml").write_text(text[:text.index("\n[[cross_corner]]\n")])
+    kit = kits.load("sky130", tmp_path)
+    with pytest.raises(kits.KitError, match="kit sky130 has no cross_corner"):
+        kit.cross_corners()
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
+def test_cross_corner_named_as_a_locked_corner_is_refused(tmp_path, name):
+    kit = kits.load("sky130", cross_edited(tmp_path, 1, "name", f'"{name}"'))
+    with pytest.raises(kits.KitError, match=f"cross corner {name} has the name of a locked corner"):
+        kit.cross_corners()
+
+
+def test_cross_corner_passives_are_those_the_model_header_swaps_in():
+    from simstep import spice
+    assert kits.PASSIVES == spice.PASSIVE_CORNERS

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 
 from simstep.layout import cell as cells
-from simstep.layout import draw
+from simstep.layout import draw, pockets
 from simstep.netlist.block import chain
 
 TOP = "att5"
@@ -22,25 +22,33 @@ def _box_region(layout, box):
 
 
 def _place(top, parts, x, rf_y, grid):
-    """Instance of a drawn cell with its left edge at x and its rfin centred on rf_y."""
-    cell, ports = parts
+    """Instance of a drawn cell with its left edge at x and its rfin centred on rf_y; returns its ports, outline and
+    transformation."""
+    cell, ports, _ = parts
     outline = cell.dbbox()
     shift = db.DVector(draw.snap(x - outline.left, grid), draw.snap(rf_y - ports["rfin"].center().y, grid))
     trans = db.DTrans(shift)
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return {key: trans * box for key, box in ports.items()}, trans * outline
+    return {key: trans * box for key, box in ports.items()}, trans * outline, trans
 
 
 def draw_att5(layout, kit, design):
     """The block att5: the design's cells in order along one row, rfout abutting the next rfin on met4 and met5,
     a ground band and a supply band under the row, every control brought down to the lower edge.
     Returns (cell, ports) with each port a DBox on its labelled metal."""
+    top, ports, _ = draw_att5_and_pockets(layout, kit, design)
+    return top, ports
+
+
+def draw_att5_and_pockets(layout, kit, design):
+    """draw_att5, with every cell's pockets as a third item, in att5's coordinates and with their body nets named as
+    in the flattened att5 netlist, whose instance of a cell is X<cell>."""
     stages = chain(design)
     if layout.cell(TOP) is not None:
         raise ValueError(f"the layout already holds a cell {TOP}")
     grid = kit["rules"]["mos"]["grid"]
     metals = kit["rules"]["metal"]
-    drawn = {name: cells.draw_cell(layout, kit, design, name) for name, *_ in stages}
+    drawn = {name: cells.draw_cell_and_pockets(layout, kit, design, name) for name, *_ in stages}
     top = layout.create_cell(TOP)
 
     # ROW
@@ -49,11 +57,14 @@ def draw_att5(layout, kit, design):
     ground_top = ground_bottom + VSS_BAND
     rf_y = draw.snap(ground_top + rise, grid, up=True)
     placed, outlines = {}, {}
+    found = []
     x = 0.0
     for name, *_ in stages:
-        placed[name], outlines[name] = _place(top, drawn[name], x, rf_y, grid)
+        placed[name], outlines[name], trans = _place(top, drawn[name], x, rf_y, grid)
+        found += [pocket.moved(trans, f"x{name}_{pocket.body}") for pocket in drawn[name][2]]
         x = outlines[name].right
     width = x
+    pockets.tally(top, kit, found)
     for (name, *_), (after, *_) in zip(stages, stages[1:]):
         out, into = placed[name]["rfout"], placed[after]["rfin"]
         if abs(out.right - into.left) > 1e-6 or min(out.top, into.top) - max(out.bottom, into.bottom) <= 0:
@@ -124,18 +135,20 @@ def draw_att5(layout, kit, design):
             stub = stubs[name, port]
             net = f"c{bit}{suffix}"
             ports[net] = draw.label(top, kit, "met2", db.DBox(stub.left, 0, stub.right, PIN), net)
-    return top, ports
+    return top, ports, found
 
 
 def area_um2(top):
     return top.dbbox().area()
 
 
-def write_gds(kit, design, path):
-    """Draw att5 and write it as GDS."""
+def write_gds(kit, design, path, table=None, origin_line=None):
+    """Draw att5 and write it as GDS, and its pocket table to `table` if given, headed by `origin_line`."""
     layout = draw.new_layout()
-    draw_att5(layout, kit, design)
+    _, _, found = draw_att5_and_pockets(layout, kit, design)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
+    if table is not None:
+        pockets.write(table, found, origin_line)
     return path

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import klayout.db as db
 
 from simstep import netlist
-from simstep.layout import draw, mos, resistor
+from simstep.layout import draw, mos, pockets, resistor
 
 PORTS = ("rfin", "rfout", "c", "cb", "vdd", "vss")
 RAILS = ("vss", "vdd", "c", "cb")      # left column, from the edge inward
@@ -64,10 +64,17 @@ class Floor:
         self.tiler = kit["rules"]["tiler"]
         self.half = self.tiler["landing"] / 2
         self.ties = {}
+        self.bodies = []        # (part, body net) of each switch part, each its own pocket
+        self.pockets = []
 
-    def place(self, parts, trans):
+    def place(self, parts, trans, body=None):
+        """Instance of a part; a pocket's deep n-well is recorded with its body net, given here or in `bodies`."""
         cell, ports = parts
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        if body is None:
+            body = next((net for part, net in self.bodies if part is parts), None)
+        if body is not None:
+            self.pockets.append(pockets.pocket(self.kit, body, trans * pockets.dnwell_box(cell, self.kit)))
         return {key: trans * box for key, box in ports.items()}, trans * cell.dbbox()
 
     def box(self, name, box):
@@ -124,6 +131,12 @@ def _steps(low, high, step):
 
 def draw_cell(layout, kit, design, name, correction=True):
     """Cell `name` of the design; returns (cell, ports) with each port a DBox on its labelled metal."""
+    cell, ports, _ = draw_cell_and_pockets(layout, kit, design, name, correction)
+    return cell, ports
+
+
+def draw_cell_and_pockets(layout, kit, design, name, correction=True):
+    """draw_cell, with the isolated pockets drawn as a third item, in the cell's coordinates."""
     try:
         cell = design["cell"][name]
     except KeyError:
@@ -158,10 +171,20 @@ def draw_cell(layout, kit, design, name, correction=True):
         cap = found["Cx1"]["params"]
         plan.caps = mos.capacitor_pair(layout, kit, cap["w"], cap["l"], int(cap["nf"]))
 
+    # body nets of the pockets: a switch's fourth node, the shared one of a pair's Cx and Cy
+    floor.bodies = [(plan.parts[switch.name], found[switch.name]["nodes"][3]) for switch in form.switches]
+    plan.cap_bodies = {}
+    for side in sides:
+        nets = {found[f"{plate}{side}"]["nodes"][3] for plate in ("Cx", "Cy")}
+        if len(nets) != 1:
+            raise ValueError(f"Cx{side} and Cy{side} share one pocket but have the bodies {', '.join(sorted(nets))}")
+        plan.cap_bodies[side] = nets.pop()
+
     FLOORPLANS[cell["form"]](plan)
+    pockets.tally(floor.top, kit, floor.pockets)
     ports = _ports(plan)
     floor.finish()
-    return floor.top, ports
+    return floor.top, ports, floor.pockets
 
 
 # SWITCHED PI
@@ -532,7 +555,7 @@ def _correction_pair(plan, side, upward, arm, switch_drain):
     floor = plan.floor
     rf_strap, switch_strap = arm["a"], arm["b"]
     rows, vdd_y, _, trans = _pair_rows(plan, side, upward, arm)
-    ports, outline = floor.place(plan.caps, trans)
+    ports, outline = floor.place(plan.caps, trans, plan.cap_bodies[side])
     if upward:
         fits = outline.bottom >= plan.rs_out.top + plan.part and outline.top <= plan.top_bar.bottom - plan.part
     else:
@@ -813,13 +836,16 @@ def _ports(plan):
     return ports
 
 
-def write_gds(kit, design, name, path, correction=True):
-    """Draw cell `name` (or its `_nocorr` form) alone and write it as GDS."""
+def write_gds(kit, design, name, path, correction=True, table=None, origin_line=None):
+    """Draw cell `name` (or its `_nocorr` form) alone and write it as GDS, and its pocket table to `table` if given,
+    headed by `origin_line`."""
     layout = draw.new_layout()
-    draw_cell(layout, kit, design, name, correction)
+    _, _, drawn = draw_cell_and_pockets(layout, kit, design, name, correction)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
+    if table is not None:
+        pockets.write(table, drawn, origin_line)
     return path
 
 
