@@ -53,19 +53,13 @@ def main(argv=None):
     parser.add_argument("table", help="the pocket table that simstep build writes beside the GDS")
     parser.add_argument("gds", help="the GDS that was extracted")
     arguments = parser.parse_args(argv)
-    try:
+
+    def measure():
         folder, netlist_path, header_path, vdd = acbench.environment("SIGNOFF_DIR", "SIGNOFF_NETLIST",
                                                                      "SIGNOFF_HEADER", "SIGNOFF_VDD")
-        results = run(arguments.table, arguments.gds, folder, netlist_path, header_path, float(vdd))
-    except (acbench.BenchError, wells.WellError, pockets.PocketError, kit.KitError, ValueError) as error:
-        print(f"junction: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:  # one line for signoff's log in place of a traceback
-        print(f"junction: {type(error).__name__}: {error}".replace("\n", " "), file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value}")
-    return 0
+        return run(arguments.table, arguments.gds, folder, netlist_path, header_path, float(vdd))
+
+    return acbench.printed("junction", measure, (wells.WellError, pockets.PocketError, kit.KitError, ValueError))
 
 
 if __name__ == "__main__":

@@ -61,12 +61,12 @@ Each row below is one finding of the design review of the architecture, worked a
      - Magic writes the p-well to deep n-well and deep n-well to substrate junctions of every pocket as area-only capacitors of 120 aF/um2, 314 fF and 471 fF over att5's 19 pockets, where the kit's pw2dn and ps2dn diodes at the drawn area and perimeter give 778 fF and 784 fF at 1.8 V. The schematic netlist has no pocket junction at all: each well node is fed by its bias resistor and touches nothing else. With the kit's diodes in the extracted att5 the range fell from 15.58 to 15.48 dB at tt and the reference loss rose by 0.2 to 0.6 dB.
      - serious
      - The kit's diodes in the sizing model's drawn primitives, and a junction bench that replaces Magic's pocket capacitors with the kit's diodes in the extracted att5 and holds the ac rows there.
-     - Not built yet. No simulated netlist carries the kit's pocket junctions, so every ac figure in the documents is without them.
+     - The junction bench (benches/junction.py) takes the extracted att5, replaces each pocket's junction capacitors with the kit's diodes at the drawn area and perimeter from the tiler's pocket table, which is held to the GDS, and prints the ac figures under the junction rows at tt, ss_hot and ff_cold. tests/test_pocket_diodes.py holds both diodes to a hand calculation at 0 and 1.8 V within 1 %. In the sign-off run on commit 7e39b15 the range fell to 15.442 dB (ff_cold) and the reference loss rose to 5.20 dB (ss_hot); five of the six junction rows miss and are listed in signoff/pending. The sizing model has no pocket junction yet.
    * - 11
      - MOS and poly spread independently, and the sign-off corners pair slow MOS with high resistors, which partly cancel in the cells whose series arm is the pad switch. At slow MOS with low resistors (85 C, supply -10 %) the block's RMS error was 1.34 dB, and at fast MOS with high resistors (-40 C, supply +10 %) its range was 14.69 dB.
      - serious
      - The form study, the optimiser and an ac bench of our own at five corners, the three sign-off corners and the two cross corners, held to the same limits.
-     - Not built yet. The tool and the sign-off run see tt, ss_hot and ff_cold only.
+     - The cross-corner bench (benches/cross.py) runs the ac deck on the extracted att5 at ss_lowres and ff_highres, two corners of the kit file, and tests/test_cross_bench.py shows that each deck loads the intended model sections and that on the schematic att5 its decks reproduce the ac bench at ss_hot within 2e-6. In the sign-off run on commit 7e39b15 the RMS error was 1.344 dB at ss_lowres and the range 14.687 dB at ff_highres; seven of the twelve cross rows miss and are listed. The form study and the optimiser still see the three sign-off corners only.
    * - 12
      - The tool sizes on schematic switches. It predicted a reference loss of 2.16 dB (tt) and 2.85 dB (ss_hot) at 3 GHz, and the extracted block lost 4.18 and 4.86 dB, because the drawn switch has about 1,220 ohm um and 0.52 fF/um against 756 ohm um and 0.35 fF/um on its schematic line.
      - serious
@@ -90,10 +90,29 @@ Each row below is one finding of the design review of the architecture, worked a
    * - 16
      - Magic names the deep n-well nets itself and splits each into RC pieces, so a junction rewrite keyed on the schematic's well names changes nothing and prints Magic's figures under the junction rows.
      - serious
-     - The rewrite replaces only body-piece to well-piece and well-piece to vss capacitors, pairs wells to pockets through their bodies, and fails unless it finds one well per drawn pocket and removes exactly Magic's total on those pairs.
-     - Not built yet (the junction bench's tests, with a case that renames the nodes).
+     - The rewrite replaces only body-piece to well-piece and well-piece to vss capacitors, pairs wells to pockets through their bodies, and fails unless it finds exactly one well per drawn pocket and Magic's total on each pair covers the drawn junction at 120 aF/um2 (and is at most 1.5 times it).
+     - tests/test_wells.py: a two-pocket stand-in worked by hand, the same case with every node renamed, a pocket missing from the table, Magic's totals just outside the drawn junction on either side, and garbled netlists, each failing as it must. On the real att5 Magic writes 6 to 36 % more between body and well than the drawn p-well at 120 aF/um2, so the rewrite takes out exactly the drawn junction at that rule and leaves the rest as a capacitor. The rest is taken to be wiring coupling, which Magic's sky130A extraction rules add between the two nets by sidewall overlap (read in its tech file, not separated in the netlist).
    * - 17
      - The T with bypassed arms has its two bypass switches in series in the reference path, so it is only about 1.2 times better in R_ON times C_OFF than one bypass across a pi (estimate, 1.37 dB at tt and 2.22 dB at ss_hot at 3 GHz for the cell alone).
      - minor
      - No credit in the budget. The form study judges it like any other form.
      - The form study sizes the T at three corners and records its figures in the design.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+Two cases were raised by reading the plan and the specification after the first review. Both held, and both are the same faults as findings 10 and 11 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Covered by
+   * - 1
+     - No simulated netlist holds the isolation-well junctions, so S11, phase and settling can pass falsely. The schematic well node touches only its bias resistor, and Magic writes about 40 % of the kit's junction capacitance.
+     - The junction bench and its rows, as in finding 10. Settling is not measured yet, because the switching bench is not built.
+   * - 2
+     - Sizing and sign-off see only correlated switch and resistor corners, so the small cells, whose series arm is the pad switch against a poly shunt, can pass by cancellation.
+     - The cross-corner bench and its rows, as in finding 11.

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import sys
 from pathlib import Path
 
 from simstep import spice
@@ -62,3 +63,19 @@ def environment(*names):
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
     return [os.environ[name] for name in names]
+
+
+def printed(bench, measure, known=()):
+    """Runs a command bench's measurement and prints its figures as 'name = value'; any error is one line on
+    stderr and exit status 1, with no figure printed."""
+    try:
+        figures = measure()
+    except (BenchError, *known) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:  # one line for signoff's log in place of a traceback
+        print(f"{bench}: {type(error).__name__}: {error}".replace("\n", " "), file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}")
+    return 0

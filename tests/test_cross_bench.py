@@ -196,3 +196,29 @@ def test_script_that_fails_at_the_second_corner_prints_no_figure(tmp_path):
     assert code == 1 and output == ""
     assert "cross: ss_lowres ran in" in errors
     assert errors.strip().split("\n")[-1].startswith("cross: ngspice failed") and "ff_highres" in errors
+
+
+# SECOND SIMULATION
+# The cross bench builds its own decks, so at a locked corner they must give the figures that signoff's own ac bench
+# gives on the same netlist: the committed schematic att5 at ss_hot.
+
+def signoff_ac(corner):
+    done = subprocess.run(["signoff", "sim", "tests/cases/cross/att5_schematic.toml", "ac", "--schematic", "--corner",
+                           corner], capture_output=True, text=True, cwd=ROOT, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    posted = ROOT / "build" / "signoff" / "att5_schematic.sim.ac" / "spec" / "ac" / corner / "post.log"
+    return dict(line.split(" = ") for line in posted.read_text().splitlines())
+
+
+def test_deck_at_a_locked_corner_gives_the_ac_bench_figures(tmp_path):
+    corner = next(corner for corner in KIT.corners() if corner["name"] == "ss_hot")
+    netlist = ROOT / "views" / "sky130" / "att5.spice"
+    ours = dict(acbench.measure(cross.deck(KIT, corner, netlist), tmp_path / "ss_hot"))
+    theirs = signoff_ac("ss_hot")
+    assert ours.keys() == theirs.keys()
+    for name in ours:
+        assert float(ours[name]) == pytest.approx(float(theirs[name]), abs=2e-6), name
+
+    # the same netlist with the resistors swapped to low moves the figures far past that agreement
+    swapped = dict(acbench.measure(cross.deck(KIT, dict(corner, res="low", cap="low"), netlist), tmp_path / "low"))
+    assert abs(float(swapped["range_db"]) - float(theirs["range_db"])) > 0.01

@@ -61,6 +61,29 @@ At 1 GHz the three smaller cells together (4.23 dB) exceed step4db, so states 8 
 
 The cell bench of the same run prints step8db alone and the correction pair of step4db. At 3 GHz and tt, step4db's phase step is +1.54 deg with its pair and +5.86 deg without it. step8db alone steps 8.36, 8.34 and 8.31 dB at 1, 2 and 3 GHz at tt.
 
+## Pocket junctions and cross corners (attempt 1)
+
+Magic writes each pocket's p-well to deep n-well and deep n-well to substrate junctions as plain capacitors of 120 aF/um2 by area. Over the 19 pockets of att5 that is 280 fF and 443 fF of junction, where the kit's diodes (sky130_fd_pr__model__parasitic__diode_pw2dn and diode_ps2dn) at the drawn area and perimeter hold 778 fF and 784 fF at 1.8 V. The drawn figures come from the pocket table that `simstep build` writes beside the GDS (views/att5.pockets.csv), which the bench holds to the GDS before use.
+
+| pocket figure, all 19 | drawn | Magic's capacitors |
+|---|---|---|
+| p-well to deep n-well | 2331 um2, 844 um | 314 fF (280 fF of it the drawn area at 120 aF/um2) |
+| n-well and deep n-well to substrate | 3694 um2, 1061 um | 471 fF (443 fF) |
+
+The junction bench replaces the junction part of those capacitors with the kit's diodes, leaves the rest as wiring coupling, and runs the ac bench's deck. The cross-corner bench runs the same deck on Magic's netlist at two corners of our own, where the MOS and poly spreads do not cancel: ss_lowres (ss, resistors and capacitors low, 85 C, 1.62 V) and ff_highres (ff, resistors and capacitors high, -40 C, 1.98 V). The figures below come from the second of two runs of `signoff run signoff/att5_sky130.toml` on commit 7e39b15. Between the two runs the figures moved by up to 0.001 dB and 0.002 deg, on the ac rows too, so the extracted netlist is not quite the same from run to run.
+
+| row | limit | junction tt | junction ss_hot | junction ff_cold | cross ss_lowres | cross ff_highres |
+|---|---|---|---|---|---|---|
+| range (dB) | at least 15.5 | 15.471 | 15.457 | 15.442 | 16.581 | 14.687 |
+| monotonic states | 32 | 30 | 30 | 31 | 30 | 32 |
+| RMS attenuation error (dB) | at most 0.3 | 0.611 | 0.590 | 0.593 | 1.344 | 0.458 |
+| RMS phase (deg) | at most 3 | 5.90 | 5.02 | 6.80 | 8.46 | 4.47 |
+| reference loss (dB) | at most 4 | 4.41 | 5.20 | 3.52 | 4.83 | 3.45 |
+| S11 (dB) | at most -10 | -10.93 | -10.84 | -10.68 | -11.31 | -11.44 |
+| S22 (dB, stretch) | at most -10 | -9.88 | -9.98 | -9.80 | -10.40 | -10.62 |
+
+With the kit's junctions the range falls by 0.07 to 0.12 dB and misses at every corner, the reference loss rises by 0.12 to 0.34 dB, and S11 keeps only 0.7 to 0.9 dB of margin. At the cross corners the small cells, whose series arm is the pad switch against a poly shunt, step high with slow switches and low resistors and low with fast switches and high resistors. The RMS error then reaches 1.34 dB, and the range falls to 14.69 dB.
+
 ## Attempts 2 and 3
 
 Both attempts were sized at commit 8382449, built and measured there with `make attempt DESIGN=...`, which runs `signoff sim signoff/att5_sky130.toml ac` on the extracted block at the three corners and in 40 mismatch samples. `make attempt` exits non-zero when a row misses, after printing every figure.
@@ -91,3 +114,6 @@ The reference loss is the common limit of all three attempts. The drawn switches
 | ac bench, one run (32 states, both directions) | 12.6 s on one core (median of 3, commit d106bd0) |
 | checks of one `signoff run` on 8 cores (commit 8382449) | drc 50 s, pex 24 s, lvs 12 s, spec 151 s |
 | `make attempt` (build, extraction, 43 ac runs) on 4 cores (commit 8382449) | 5 to 6 minutes |
+| junction bench, one corner on one core (commit 7e39b15) | 39 s at tt, 156 s at ff_cold, where ngspice steps gmin in 16 of the 32 states |
+| cross-corner bench, both corners on one core (commit 7e39b15) | 13 s at ss_lowres, 31 s at ff_highres |
+| checks of one `signoff run` on 8 cores (commit 7e39b15) | drc 51 s, pex 25 s, lvs 14 s, spec 317 s; 5 min 19 s in all |
