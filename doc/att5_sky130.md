@@ -115,5 +115,5 @@ The reference loss is the common limit of all three attempts. The drawn switches
 | checks of one `signoff run` on 8 cores (commit 8382449) | drc 50 s, pex 24 s, lvs 12 s, spec 151 s |
 | `make attempt` (build, extraction, 43 ac runs) on 4 cores (commit 8382449) | 5 to 6 minutes |
 | junction bench, one corner on one core (commit 7e39b15) | 39 s at tt, 156 s at ff_cold, where ngspice steps gmin in 16 of the 32 states |
-| cross-corner bench, both corners on one core (commit 7e39b15) | 13 s at ss_lowres, 31 s at ff_highres |
-| checks of one `signoff run` on 8 cores (commit 7e39b15) | drc 51 s, pex 25 s, lvs 14 s, spec 317 s; 5 min 19 s in all |
+| cross-corner bench, both corners on one core (commit 7e39b15) | 13 s at ss_lowres, 31 s at ff_highres; `signoff run` runs it once, since its rows are judged at tt alone |
+| checks of one `signoff run` on 6 cores (commit 1cf3587, with both benches) | drc 42 s, pex 22 s, lvs 11 s, spec 322 s; 5 min 24 s in all |
