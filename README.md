@@ -27,7 +27,7 @@ make test   # creates the environment and runs the tests
 
 Other targets: `make build KIT=sky130`, `make views KIT=sky130` (copies the built schematics into views/ for a commit), `make signoff`, `make attempt DESIGN=FILE` and `make clean`.
 
-On a clean clone at commit ea9ba6c with an empty HOME, pinned to two cores (`taskset -c 0,1`), `make` took 82 s, and `.ci/run` took 910 s: 495 s for `make test` (1,195 tests) and 415 s for `make signoff`.
+On a clean clone at commit 554bf54 with an empty HOME, pinned to two cores (`taskset -c 0,1`), `.ci/run` took 1,263 s: 539 s for `make test` (1,433 tests) and 724 s for `make signoff`, of which the benches took 710 s. At commit ea9ba6c `make` took 82 s on the same two cores.
 
 ## Tools
 
