@@ -11,15 +11,11 @@ GROUND = "vss"
 
 def nodesets(pairs, netlist, vdd):
     """Deep n-wells at the supply and p-wells at ground: without the hint ngspice may settle the diodes forward."""
-    lines = []
+    values = {}
     for body, well in pairs.values():
-        for node in sorted(netlist.parent):
-            net = netlist.net(node)
-            if net == well:
-                lines.append(f".nodeset v(xdut.{node})={vdd}")
-            elif net == body:
-                lines.append(f".nodeset v(xdut.{node})=0")
-    return lines
+        values[body], values[well] = 0, vdd
+    return [f".nodeset v(xdut.{node})={values[netlist.net(node)]}" for node in sorted(netlist.parent)
+            if netlist.net(node) in values]
 
 
 def run(table, gds, folder, netlist_path, header_path, vdd):

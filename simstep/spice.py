@@ -3,10 +3,11 @@ import re
 import subprocess
 from pathlib import Path
 
+from simstep.kit import PASSIVES as PASSIVE_CORNERS
+
 SPICE_INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 
 PASSIVE_KEYS = ("res", "cap")
-PASSIVE_CORNERS = ("low", "high")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 ERROR = re.compile(

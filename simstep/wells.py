@@ -190,7 +190,8 @@ class Removed:
 def rewrite(text, cell, junctions, ground, mos_models):
     """The netlist with each pocket's body-to-well and well-to-ground capacitors turned into the kit's diodes of the
     drawn area and perimeter, shared over the capacitor pieces in proportion; the part of each capacitor beyond the
-    drawn junction at Magic's 120 aF/um2 is wiring coupling and stays a capacitor. Returns (text, [Removed])."""
+    drawn junction at Magic's 120 aF/um2 is wiring coupling and stays a capacitor. Returns the text, a Removed for
+    each pocket, the {body: (body net, well net)} pairs and the parsed Netlist."""
     netlist = Netlist(text, cell, mos_models)
     pairs = pair(netlist, junctions, ground)
     ground_net = netlist.net(ground)

@@ -201,6 +201,3 @@ def test_cross_corner_named_as_a_locked_corner_is_refused(tmp_path, name):
         kit.cross_corners()
 
 
-def test_cross_corner_passives_are_those_the_model_header_swaps_in():
-    from simstep import spice
-    assert kits.PASSIVES == spice.PASSIVE_CORNERS
