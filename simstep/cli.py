@@ -4,6 +4,7 @@ import math
 import os
 import shutil
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -136,6 +137,12 @@ def _install(scratch, target):
 
 def characterise(arguments):
     kits.load(arguments.kit)
+    if arguments.drawn:
+        from simstep import drawn
+
+        if drawn.main(["--kit", arguments.kit]):
+            raise ValueError("the characterisation of the drawn primitives failed")
+        return
     from simstep import characterise as study
 
     if study.main(["--kit", arguments.kit]):
@@ -153,23 +160,29 @@ def size(arguments):
 
     rows = design.locked_rows(kit) if arguments.all else []
     start = time.monotonic()
-    folder = Path(arguments.folder) if arguments.folder else ROOT / "build" / "size" / kit.name
-    sized = design.size(kit, steps, band, spice=not arguments.no_spice, folder=folder, correction_from=correction_from)
-    print(report(sized))
-    results = {}
+    folder = Path(arguments.folder) if arguments.folder else run_folder(kit)
+    print(f"working files in {folder}")
+    sized = design.size(kit, steps, band, folder=folder, correction_from=correction_from)
+    results, agreement = {}, None
     if arguments.all and arguments.extracted:
         from simstep.sizing import extracted
 
         for name in sized.design["cell"]:
             results[name] = extracted.recentre_extracted(kit, sized.design, name, folder / "extracted" / name)
             sized.design["cell"][name] = results[name].cell
-            print(extracted.summary(name, results[name]))
-        extracted.repredict(kit, sized, results, folder)
-    missed = design.shortfalls(sized, rows, results)
+        predict = extracted.predictor(kit, sized.design["bias"], folder)
+        extracted.repredict(sized, results, predict)
+        sized.spice = extracted.simulated_figures(results, sized.frequencies)
+        agreement = extracted.agree(predict, results)
+    print(report(sized))
+    if results:
+        print("\n".join(extracted.summary(name, result) for name, result in results.items()))
+        print(extracted.agreement_summary(agreement))
+    missed = design.shortfalls(sized, rows, results, agreement)
     if arguments.all:
         output = Path(arguments.output) if arguments.output else ROOT / "designs" / f"att5_{kit.name}.toml"
         if results:
-            extracted.write(sized, results, output)
+            extracted.write(sized, results, agreement, output)
         else:
             design.write(sized, output)
         print(f"wrote {output}" + (" with the misses below" if missed else ""))
@@ -179,6 +192,13 @@ def size(arguments):
         print("\n".join(f"  {line}" for line in missed))
         return MISSED
     return 0
+
+
+def run_folder(kit):
+    """A fresh folder under build/size/KIT for one run's working files, so that runs at the same time do not share one."""
+    parent = ROOT / "build" / "size" / kit.name
+    parent.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=time.strftime("run-%Y%m%d-%H%M%S-"), dir=parent))
 
 
 def predict(arguments):
@@ -251,29 +271,22 @@ def report(sized):
             lines.append(f"           {variant:15s} {worst['step_error_db']:7.3f} dB  {worst['step_low_db']:6.3f} to "
                          f"{worst['step_high_db']:6.3f}  {worst['ref_il_db']:5.2f} dB  {worst['phase_step_deg']:6.2f} deg  "
                          f"{worst['s11_db']:6.1f} dB" + ("  chosen" if variant == entry["chosen"] else ""))
+        for variant, reason in entry.get("skipped", {}).items():
+            lines.append(f"           {variant:15s} not sized: {reason}")
         simulated = sized.spice.get(name)
         lines.append("  corner   GHz   step dB  ref loss dB  phase deg  S11 dB"
-                     + ("   ngspice: step  ref loss  phase   S11" if simulated else ""))
+                     + ("   extracted: step  ref loss  phase   S11" if simulated else ""))
         for corner, figures in sized.prediction[name].items():
             for k, frequency in enumerate(frequencies):
                 if frequency not in edges:
                     continue
                 row = (f"  {corner:8s} {frequency / 1e9:4.2f}  {figures['step_db'][k]:7.3f}  {figures['ref_il_db'][k]:11.3f}  "
                        f"{figures['phase_step_deg'][k]:9.2f}  {figures['s11_db'][k]:6.1f}")
-                if simulated:
+                if simulated and corner in simulated:
                     other = simulated[corner]
                     row += (f"            {other['step_db'][k]:6.3f}  {other['ref_il_db'][k]:8.3f}  "
                             f"{other['phase_step_deg'][k]:5.2f}  {other['s11_db'][k]:5.1f}")
                 lines.append(row)
-        if name in sized.recentred:
-            moved = sized.recentred[name]
-            lines.append(f"  ngspice re-centring on the step at tt and {frequencies[1] / 1e9:g} GHz, target "
-                         f"{moved.target_db:.3f} dB: " + ", ".join(f"{l:.3f} um {step:.3f} dB" for l, step in moved.trials)
-                         + ("" if moved.reached else " (target not reached)"))
-        if name in sized.comparison:
-            worst_db = max(error["db"] for states in sized.comparison[name].values() for error in states.values())
-            worst_deg = max(error["deg"] for states in sized.comparison[name].values() for error in states.values())
-            lines.append(f"  prediction against ngspice: {worst_db:.3f} dB and {worst_deg:.2f} deg at worst")
         lines.append("")
 
     bias = sized.bias
@@ -283,8 +296,8 @@ def report(sized):
     lines.append(f"  the smallest gate, {bias['least_ratio'][0]}, sees {bias['least_ratio'][1]:.1f} times its reactance at 1 GHz")
     lines.append(f"R_body, R_well, R_cap {bias['r_body'] / 1e3:.2f} kohm ({bias['r_body_l']:.3f} um)")
 
-    lines += ["", "Corner table (step at tt, ss_hot, ff_cold at the band edges; spread against 0.1 dB + 2 % of the step):"]
-    for source, figures in (("model", sized.prediction), ("ngspice", sized.spice)):
+    lines += ["", "Corner table (step at each corner at the band edges; spread against 0.1 dB + 2 % of the step):"]
+    for source, figures in (("model", sized.prediction), ("extracted", sized.spice)):
         if not figures:
             continue
         for name, row in design.corner_table(figures, frequencies, edges).items():
@@ -300,16 +313,9 @@ def report(sized):
             least = min(min(values) for values in total["sums"].values())
             lines.append(f"  {source:8s} state 31 sum at least {least:.3f} dB against the {design.RANGE_DB} dB range"
                          + ("" if least >= design.RANGE_DB else "  MISSED"))
-    if sized.comparison:
-        lines.append("")
-        if sized.misses:
-            for cell, corner, state, db, deg in sized.misses:
-                lines.append(f"MISS {cell} {corner} {state}: prediction {db:.3f} dB and {deg:.2f} deg from ngspice")
-        else:
-            lines.append("prediction within 0.05 dB and 0.5 deg of ngspice in every cell, state and corner")
     if sized.block:
         lines += ["", "Cell order, rfin to rfout: " + ", ".join(sized.design["order"]),
-                  "  block predicted at its worst corner (schematic, no layout): "
+                  "  block predicted at its worst corner (drawn primitives, without the cell wiring): "
                   + ", ".join(f"{name} {value:.3f}" if isinstance(value, float) else f"{name} {value}"
                               for name, value in sized.block.items())]
     return "\n".join(lines)
@@ -330,6 +336,8 @@ def main(argv=None):
 
     command = commands.add_parser("characterise", help="characterise a kit's switch and resistors with ngspice")
     command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--drawn", action="store_true", help="extract every drawn switch, correction pair and array "
+                         "and measure them at the locked and cross corners, for the sizing model")
     command.set_defaults(action=characterise)
 
     command = commands.add_parser("predict", help="print the tool's block figures of a design, at every corner and "
@@ -347,9 +355,9 @@ def main(argv=None):
     command.add_argument("--band", nargs=2, default=list(BAND), metavar=("LOW", "HIGH"),
                          help=f"band edges in Hz (default {' '.join(BAND)})")
     command.add_argument("--kit", required=True, help=kit_help)
-    command.add_argument("--no-spice", action="store_true", help="skip the ngspice re-centring pass")
     command.add_argument("--extracted", action="store_true",
-                         help="with --all, re-centre each cell on its extracted layout at tt after the schematic pass")
+                         help="with --all, re-centre each cell on its extracted layout with the kit's pocket diodes "
+                         "at the locked and cross corners, and hold the model to it")
     command.add_argument("--correction-from", default=f"{study.CORRECTION_FROM:g}", metavar="DB",
                          help="least step in dB whose forms are studied with the correction pair (default %(default)s)")
     command.add_argument("--output", help=argparse.SUPPRESS)

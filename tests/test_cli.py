@@ -14,7 +14,7 @@ from simstep.kit import KITS, ROOT
 from simstep.layout import block as tiled_block
 from simstep.layout import cell as tiler
 from simstep.layout import pockets
-from simstep.sizing import design, extracted, model, optimise, order, recentre, study
+from simstep.sizing import design, extracted, model, optimise, order, study
 
 KIT = kits.load("sky130")
 COMMITTED = netlist.load_design(KIT)
@@ -82,13 +82,17 @@ BIAS = {"r_gate_l": 6.395, "r_body_l": 2.74, "r_well_l": 2.74, "r_cap_l": 2.74, 
         "transition": "0 to 31", "reactance_ratio": 8.0, "least_ratio": ("step0p5db", 40.0)}
 
 
+def good_figures(names):
+    return {name: {corner: figures(COMMITTED["cell"][name]["step_db"] * 1.005) for corner in design.CORNERS}
+            for name in names}
+
+
 def good_sized(names=tuple(order.BITS)):
     """A sizing of the committed cells whose figures meet every row and target, steps 0.5 % above nominal."""
     cells = {name: {key: COMMITTED["cell"][name][key]
                     for key in netlist.COMMON_KEYS + netlist.FORMS[COMMITTED["cell"][name]["form"]].keys}
              for name in names}
-    prediction = {name: {corner: figures(cell["step_db"] * 1.005) for corner in design.CORNERS}
-                  for name, cell in cells.items()}
+    prediction = good_figures(cells)
     studies = {}
     for name, cell in cells.items():
         result = optimise.Sized(cell["form"], cell, prediction[name], optimise.worst(prediction[name], cell["step_db"]),
@@ -98,12 +102,6 @@ def good_sized(names=tuple(order.BITS)):
                "cell": cells}
     sized = design.Sized(KIT, (1e9, 3e9), content, studies, dict(BIAS), prediction=prediction,
                          spice=copy.deepcopy(prediction))
-    for name, cell in cells.items():
-        sized.comparison[name] = {corner: {state: {"db": 0.01, "deg": 0.1} for state in STATES}
-                                  for corner in design.CORNERS}
-        target = cell["step_db"] * 1.005
-        sized.recentred[name] = recentre.Recentred(cell, target, [(cell["segment_l"], target + 0.001)],
-                                                   sized.spice[name], reached=True)
     if len(cells) > 1:
         content["order"] = list(cells)
         sized.block = dict(BLOCK)
@@ -155,19 +153,10 @@ def block_set(**values):
     return lambda sized: sized.block.update(values)
 
 
-def not_reached(sized):
-    moved = sized.recentred["step2db"]
-    moved.trials = [(moved.cell["segment_l"], moved.target_db + 0.006)]
-    moved.reached = False
-
-
-def off_the_model(sized):
-    sized.misses = [("step4db", "ss_hot", "att", 0.051, 0.2)]
-
-
 # Each case lies just past its limit or target; the good sizing lies inside every one
 MISSES = {
-    "range": (block_set(range_db=15.499), "locked row range: block predicted 15.499 dB"),
+    "range": (block_set(range_db=15.499), "locked row range: block predicted 15.499 dB at its worst corner "
+                                          "(drawn primitives), limit at least 15.5"),
     "states": (block_set(monotonic_states=31), "locked row states: block predicted 31 states"),
     "rms attenuation error": (block_set(rms_att_error_db=0.301), "locked row rms_att_error: block predicted 0.301"),
     "rms phase": (block_set(rms_phase_deg=3.001), "locked row rms_phase: block predicted 3.001 deg"),
@@ -176,13 +165,10 @@ MISSES = {
     "reflection at rfout": (block_set(s22_max_db=-11.999), "cell order: reflection -15.00 dB at rfin and -12.00 dB"),
     "model spread": (step_set("prediction", "step1db", "ss_hot", 1.005 + 0.121),
                      "step1db (model): step spread 0.121 dB over the corners and band edges, target under 0.120"),
-    "ngspice spread": (step_set("spice", "step8db", "ff_cold", 8.04 + 0.261),
-                       "step8db (ngspice): step spread 0.261 dB"),
+    "extracted spread": (step_set("spice", "step8db", "ff_cold", 8.04 + 0.261),
+                         "step8db (extracted): step spread 0.261 dB"),
     "state 31 spread": (every_step("prediction", 1.005, 0.085), "state 31 (model): spread 0.425 dB"),
-    "state 31 range": (every_step("spice", 0.998), "state 31 (ngspice): sum of the steps 15.469 dB at least"),
-    "prediction tolerance": (off_the_model, "step4db at ss_hot, att state: prediction 0.051 dB and 0.20 deg"),
-    "ngspice re-centring": (not_reached, "step2db: ngspice re-centring kept a step of 2.016 dB at tt and 2 GHz, "
-                                         "target 2.010 dB within 0.005 dB"),
+    "state 31 range": (every_step("spice", 0.998), "state 31 (extracted): sum of the steps 15.469 dB at least"),
 }
 
 
@@ -207,7 +193,6 @@ def test_figures_on_their_limits_pass(monkeypatch, tmp_path, capsys):
                        s11_max_db=-12.0, s22_max_db=-12.0)
     step_set("prediction", "step1db", "ss_hot", 1.005 + 0.119)(sized)
     every_step("spice", 1.0, 0.079)(sized)
-    sized.misses = []
     code, _ = run_size(monkeypatch, tmp_path, sized)
     assert code == 0, missed_lines(capsys.readouterr().out)
 
@@ -230,30 +215,44 @@ def test_one_cell_exits_3_on_a_miss_and_writes_nothing(monkeypatch, tmp_path, ca
     code, output = run_size(monkeypatch, tmp_path, good_sized(("step8db",)))
     assert code == 0 and not output.exists()
     sized = good_sized(("step8db",))
-    sized.misses = [("step8db", "tt", "ref", 0.01, 0.6)]
+    step_set("prediction", "step8db", "ss_hot", 8.04 + 0.261)(sized)
     code, output = run_size(monkeypatch, tmp_path, sized)
     assert code == 3 and not output.exists()
     assert missed_lines(capsys.readouterr().out) == [
-        "  step8db at tt, ref state: prediction 0.010 dB and 0.60 deg from ngspice, tolerance 0.05 dB and 0.5 deg"]
+        "  step8db (model): step spread 0.261 dB over the corners and band edges, target under 0.260 dB"]
 
 
 def extracted_result(reached, phase_reached):
     def recentre_extracted(kit, content, name, folder):
-        trial = extracted.Trial(content["cell"][name]["segment_l"], 0.0, [2.0, 2.02, 2.0], 0.5)
-        misses = [] if reached else ["step 2.020 dB against 2.013 dB at 2 GHz"]
+        trial = extracted.Trial(content["cell"][name]["segment_l"], 0.0, 2.02, 0.05, 0.5)
+        misses = [] if reached else ["step mid-range 2.020 dB against 2.013 dB"]
         if phase_reached is False:
-            misses.append("phase step +0.50 deg at 3 GHz")
+            misses.append("phase step mid-range +0.50 deg")
         return extracted.Extracted(cell=dict(content["cell"][name]), target_db=2.013, trials=[trial], reached=reached,
-                                   phase_reached=phase_reached,
-                                   note="; ".join(misses) if misses else "reached")
+                                   phase_reached=phase_reached, note="; ".join(misses) if misses else "reached",
+                                   corners=("tt",), final=trial)
     return recentre_extracted
+
+
+def extracted_figures(results, frequencies):
+    assert frequencies == (1e9, 2e9, 3e9)
+    return good_figures(results)
+
+
+def exact_agreement(predict, results):
+    exact = {state: {"db": (0.0, "tt", 1e9), "deg": (0.0, "tt", 1e9)} for state in STATES}
+    return extracted.Agreement({name: exact for name in results},
+                               {"db": (0.0, "tt", 1e9, "ref"), "deg": (0.0, "tt", 1e9, "ref")})
 
 
 @pytest.mark.parametrize("reached, phase_reached, code", [(True, None, 0), (True, True, 0), (False, None, 3),
                                                           (True, False, 3)])
 def test_extracted_targets(reached, phase_reached, code, monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(extracted, "recentre_extracted", extracted_result(reached, phase_reached))
-    monkeypatch.setattr(extracted, "repredict", lambda kit, sized, results, folder: None)
+    monkeypatch.setattr(extracted, "predictor", lambda kit, bias, folder: None)
+    monkeypatch.setattr(extracted, "repredict", lambda sized, results, predict: None)
+    monkeypatch.setattr(extracted, "simulated_figures", extracted_figures)
+    monkeypatch.setattr(extracted, "agree", exact_agreement)
     found, output = run_size(monkeypatch, tmp_path, good_sized(), "--extracted")
     printed = capsys.readouterr().out
     assert found == code and output.exists()
@@ -335,7 +334,10 @@ def test_design_header_names_the_correction_option():
 
 def test_extracted_design_header_names_both_options(monkeypatch, tmp_path):
     monkeypatch.setattr(extracted, "recentre_extracted", extracted_result(True, None))
-    monkeypatch.setattr(extracted, "repredict", lambda kit, sized, results, folder: None)
+    monkeypatch.setattr(extracted, "predictor", lambda kit, bias, folder: None)
+    monkeypatch.setattr(extracted, "repredict", lambda sized, results, predict: None)
+    monkeypatch.setattr(extracted, "simulated_figures", extracted_figures)
+    monkeypatch.setattr(extracted, "agree", exact_agreement)
     code, output = run_size(monkeypatch, tmp_path, good_sized(), "--extracted", "--correction-from", "0.5")
     assert code == 0
     assert output.read_text().startswith(
@@ -347,7 +349,7 @@ def test_committed_design_reads_back_into_the_same_text():
     path = ROOT / "designs" / "att5_sky130.toml"
     text = path.read_text()
     read = tomllib.loads(text)
-    cells, studies, prediction, results = {}, {}, {}, {}
+    cells, studies, prediction, results, errors = {}, {}, {}, {}, {}
     for name, cell in read["cell"].items():
         cells[name] = {key: cell[key] for key in netlist.COMMON_KEYS + netlist.FORMS[cell["form"]].keys}
         studies[name] = {"reason": cell["chosen"], "chosen": cell["form"],
@@ -358,19 +360,28 @@ def test_committed_design_reads_back_into_the_same_text():
         if "extracted" in cell:
             table = cell["extracted"]
             trials = [extracted.Trial(trial["segment_l"], trial["correction_w"], trial["step_db"],
-                                      trial["phase_step_deg"]) for trial in table["trials"]]
+                                      trial["step_spread_db"], trial["phase_step_deg"]) for trial in table["trials"]]
             results[name] = extracted.Extracted(
                 cell={}, target_db=table["target_db"], trials=trials, reached=table["reached"],
                 phase_reached=table.get("phase_reached"), note=table["note"],
                 schematic={key[len("schematic_"):]: value for key, value in table.items()
-                           if key.startswith("schematic_")})
+                           if key.startswith("schematic_")},
+                corners=tuple(table["corners"]), frequencies=extracted.band_points(read["band"]))
+            error = cell["extracted_error"]
+            errors[name] = {state: {"db": (error["db"], "tt", 1e9), "deg": (error["deg"], "tt", 1e9)} for state in STATES}
     content = {"kit": read["kit"], "z0": read["z0"], "band": read["band"], "order": read["order"],
                "bias": {key: read["bias"][key] for key in design.BIAS_KEYS}, "cell": cells}
     sized = design.Sized(KIT, tuple(read["band"]), content, studies, read["bias"], prediction=prediction)
     option = re.search(r"--correction-from (\S+?)[ `]", text.split("\n")[0])
     if option:
         sized.correction_from = float(option.group(1))
-    assert (extracted.text(sized, results) if results else design.text(sized)) == text
+    if results:
+        mean = read["extracted_error_mean"]
+        agreement = extracted.Agreement(errors, {"db": (mean["db"], "tt", 1e9, "ref"),
+                                                 "deg": (mean["deg"], "tt", 1e9, "ref")})
+        assert extracted.text(sized, results, agreement) == text
+    else:
+        assert design.text(sized) == text
 
 
 # BUILD
@@ -556,3 +567,13 @@ def test_predict_of_a_design_without_an_order_fails(tmp_path, capsys):
     path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("order = ")) + "\n")
     assert cli.main(["predict", "--kit", "sky130", "--design", str(path)]) == 1
     assert "no cell order" in capsys.readouterr().err
+
+
+def test_a_skipped_form_is_written_and_printed_with_its_reason(monkeypatch, tmp_path, capsys):
+    sized = good_sized()
+    reason = "no array shape of the switched_path form has a segment within its bounds for 0.5 dB"
+    sized.studies["step0p5db"]["skipped"] = {"switched_path": reason}
+    code, output = run_size(monkeypatch, tmp_path, sized)
+    assert code == 0
+    assert f"switched_path   not sized: {reason}" in capsys.readouterr().out
+    assert tomllib.loads(output.read_text())["cell"]["step0p5db"]["study"]["switched_path"] == {"skipped": reason}

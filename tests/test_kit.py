@@ -119,7 +119,7 @@ def test_rule_missing_where_it_is_used_names_its_key(tmp_path):
 
 def test_size_command_on_a_malformed_kit_exits_with_one_line(tmp_path):
     folder = edited(tmp_path, "rules.mos", "licon", '"x"')
-    done = subprocess.run([sys.executable, "-m", "simstep", "size", "--step", "4", "--no-spice", "--kit", "sky130",
+    done = subprocess.run([sys.executable, "-m", "simstep", "size", "--step", "4", "--kit", "sky130",
                            "--kit-folder", str(folder)], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert done.stderr.strip().count("\n") == 0

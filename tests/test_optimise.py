@@ -4,7 +4,7 @@ import pytest
 
 from simstep import kit as kits
 from simstep import netlist
-from simstep.sizing import model, optimise, recentre
+from simstep.sizing import model, optimise
 
 KIT = kits.load("sky130")
 
@@ -55,7 +55,7 @@ def test_range_share_just_past_its_limit_is_penalised():
     assert share == pytest.approx(8.0 * 15.6 / 15.5)
     inside = figures((share + 0.001, 0.5, 0.0, -20.0), (share + 0.001, 0.5, 0.0, -20.0), (share + 0.001, 0.5, 0.0, -20.0))
     past = figures((share - 0.001, 0.5, 0.0, -20.0), (share + 0.001, 0.5, 0.0, -20.0), (share + 0.001, 0.5, 0.0, -20.0))
-    base = optimise.LOSS_WEIGHT * 0.5
+    base = (optimise.LOSS_WEIGHT + optimise.BLOCK_LOSS_WEIGHT) * 0.5
     assert optimise.cost(inside, 8.0) == pytest.approx(share + 0.001 - 8.0 + base)
     assert optimise.cost(past, 8.0) == pytest.approx(share + 0.001 - 8.0 + base + optimise.RANGE_WEIGHT * 0.001)
 
@@ -81,6 +81,27 @@ def test_s11_above_its_limit_is_penalised():
     poor, _ = flat_at_share(-14.0)
     assert optimise.cost(matched, 8.0) == pytest.approx(error)
     assert optimise.cost(poor, 8.0) == pytest.approx(error + optimise.S11_WEIGHT * 1.0)
+
+
+def test_spread_just_past_its_target_is_penalised():
+    low = optimise.range_share(8.0)
+    inside = figures((low, 0.0, 0.0, -20.0), (low + 0.259, 0.0, 0.0, -20.0), (low, 0.0, 0.0, -20.0))
+    past = figures((low, 0.0, 0.0, -20.0), (low + 0.261, 0.0, 0.0, -20.0), (low, 0.0, 0.0, -20.0))
+    assert optimise.cost(inside, 8.0) == pytest.approx(low + 0.259 - 8.0)
+    assert optimise.cost(past, 8.0) == pytest.approx(low + 0.261 - 8.0 + optimise.SPREAD_WEIGHT * 0.001)
+
+
+@pytest.mark.parametrize("edges", [(0.4, 0.7), (0.7, 0.4)])
+def test_block_loss_adds_its_weight_times_the_ss_hot_loss_at_the_upper_edge(edges):
+    share = optimise.range_share(8.0)
+    found = figures((share, 0.9, 0.0, -20.0), (share, 0.0, 0.0, -20.0), (share, 0.2, 0.0, -20.0))
+    found["ss_hot"]["ref_il_db"] = list(edges)
+    without = share - 8.0 + optimise.LOSS_WEIGHT * 0.9
+    assert optimise.block_loss(found) == edges[-1]
+    assert optimise.cost(found, 8.0) == pytest.approx(without + optimise.BLOCK_LOSS_WEIGHT * edges[-1])
+    del found["ss_hot"]
+    assert optimise.block_loss(found) == 0.0
+    assert optimise.cost(found, 8.0) == pytest.approx(without)
 
 
 # RULES AND GRIDS
@@ -151,51 +172,3 @@ def test_optimiser_is_deterministic_and_bounded(table, monkeypatch):
     assert first.cell == second.cell and first.cost == second.cost
     members = max(3, math.ceil(12 / 3)) * 3
     assert first.evaluations <= members * (3 + 1) + 10
-
-
-# RE-CENTRING
-
-def test_secant_step_by_hand():
-    assert recentre.secant([(5.0, 7.9), (5.2, 7.94)], 8.0) == pytest.approx(5.5)
-    assert recentre.secant([(5.0, 7.9), (5.2, 7.9)], 8.0) is None
-
-
-@pytest.mark.parametrize("order", ["first nearer", "second nearer"])
-def test_nearest_trial_in_either_order(order):
-    trials = [(5.0, 7.98), (5.2, 8.03)] if order == "first nearer" else [(5.0, 8.03), (5.2, 7.98)]
-    assert recentre.nearest(trials, 8.0)[1] == 7.98
-
-
-def test_spread_just_past_its_target_is_penalised():
-    low = optimise.range_share(8.0)
-    inside = figures((low, 0.0, 0.0, -20.0), (low + 0.259, 0.0, 0.0, -20.0), (low, 0.0, 0.0, -20.0))
-    past = figures((low, 0.0, 0.0, -20.0), (low + 0.261, 0.0, 0.0, -20.0), (low, 0.0, 0.0, -20.0))
-    assert optimise.cost(inside, 8.0) == pytest.approx(low + 0.259 - 8.0)
-    assert optimise.cost(past, 8.0) == pytest.approx(low + 0.261 - 8.0 + optimise.SPREAD_WEIGHT * 0.001)
-
-
-# RE-CENTRING ON NGSPICE
-
-BIAS = {"r_gate_l": 6.395, "r_body_l": 2.74, "r_well_l": 2.74, "r_cap_l": 2.74}
-PATH = {"form": "switched_path", "step_db": 8.0, "segment_l": 7.41, "series": {"series": 1, "parallel": 13},
-        "shunt": {"series": 1, "parallel": 5}, "w_bypass": 150.0, "w_pad": 150.0}
-
-
-def test_recentring_moves_the_segment_until_ngspice_meets_the_target(table, tmp_path):
-    design = {"kit": "sky130", "bias": BIAS, "cell": {"step8db": PATH}}
-    start = recentre.recentre(KIT, table, design, "step8db", 0.0, (1e9, 3e9), tmp_path / "start").trials[0][1]
-    moved = recentre.recentre(KIT, table, design, "step8db", start + 0.05, (1e9, 3e9), tmp_path / "moved")
-    assert moved.reached
-    assert len(moved.trials) <= recentre.SECANT_STEPS + 1
-    assert moved.cell["segment_l"] < PATH["segment_l"]
-    assert moved.figures["tt"]["step_db"][1] == pytest.approx(start + 0.05, abs=recentre.TOLERANCE_DB)
-    assert set(moved.figures) == set(optimise.CORNERS)
-
-
-def test_recentring_out_of_reach_is_reported_and_keeps_the_nearest_trial(table, tmp_path):
-    design = {"kit": "sky130", "bias": BIAS, "cell": {"step8db": PATH}}
-    moved = recentre.recentre(KIT, table, design, "step8db", 12.0, (1e9, 3e9), tmp_path)
-    assert not moved.reached
-    assert len(moved.trials) <= recentre.SECANT_STEPS + 1
-    nearest = max(moved.trials, key=lambda trial: trial[1])
-    assert moved.cell["segment_l"] == nearest[0]

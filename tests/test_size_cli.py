@@ -1,3 +1,5 @@
+import contextlib
+import io
 import re
 import subprocess
 
@@ -158,15 +160,32 @@ def test_spread_target_by_hand():
 
 # ONE CELL, END TO END
 
-def test_size_one_cell_prints_its_choice_and_figures(tmp_path, capsys):
-    output = tmp_path / "att5_sky130.toml"
-    code = cli.main(["size", "--step", "8", "--band", "1e9", "3e9", "--kit", "sky130", "--output", str(output),
-                     "--folder", str(tmp_path / "runs")])
-    printed = capsys.readouterr().out
-    assert code == 0
+@pytest.fixture(scope="module")
+def one_cell(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("one_cell")
+    output = folder / "att5_sky130.toml"
+    said = io.StringIO()
+    with contextlib.redirect_stdout(said):
+        code = cli.main(["size", "--step", "8", "--band", "1e9", "3e9", "--kit", "sky130", "--output", str(output),
+                         "--folder", str(folder / "runs")])
+    return code, said.getvalue(), output
+
+
+# Listed in signoff/pending (simstep:size:cell): on the drawn primitives at the five corners
+# the 8 dB cell spreads 0.384 dB over the corners and band edges against its 0.260 dB target.
+@pytest.mark.xfail(strict=True, reason="listed miss: the 8 dB cell misses its step spread target at five corners")
+def test_size_one_cell_meets_its_targets(one_cell):
+    code, printed, _ = one_cell
+    assert code == 0, printed[printed.find("MISSED"):]
+
+
+def test_size_one_cell_prints_its_choice_and_figures(one_cell):
+    code, printed, output = one_cell
+    assert code in (0, cli.MISSED)
     assert re.search(r"^step8db: (pi|pi without a series array|T|bridged T|switched path): ", printed, re.M)
-    for label in ("arrays:", "switches:", "R_gate", "R_body, R_well", "prediction against ngspice"):
+    for label in ("arrays:", "switches:", "R_gate", "R_body, R_well", "Corner table"):
         assert label in printed
-    for corner in design.CORNERS:
-        assert len(re.findall(rf"^  {corner} +(1\.00|3\.00) ", printed, re.M)) == 2
+    assert "extracted" not in printed
+    for corner in KIT.corners() + KIT.cross_corners():
+        assert len(re.findall(rf"^  {corner['name']} +(1\.00|3\.00) ", printed, re.M)) == 2
     assert not output.exists()

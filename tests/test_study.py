@@ -137,3 +137,35 @@ def test_workers_without_an_affinity_follow_the_core_count(monkeypatch):
     assert study.cores() == 3
     monkeypatch.setattr(os, "cpu_count", lambda: None)
     assert study.cores() == 1
+
+
+# FORMS THAT CANNOT BE SIZED
+
+def fake_optimise(unsized):
+    def optimise_one(kit, table, variant, step_db, band, correction=False, bias=None):
+        if variant in unsized:
+            raise optimise.NoShape(f"no array shape of the {variant} form has a segment within its bounds")
+        return sized(variant, 0.05 if variant == "pi" else 0.2, 0.5, 0.5)
+    return optimise_one
+
+
+def test_a_form_without_an_array_shape_is_skipped_with_its_reason(monkeypatch):
+    monkeypatch.setattr(optimise, "optimise", fake_optimise({"switched_path"}))
+    found = study.study(None, None, [0.5], (1e9, 3e9), workers=1)[0.5]
+    assert "switched_path" not in found["results"] and found["chosen"] == "pi"
+    assert found["skipped"] == {"switched_path": "no array shape of the switched_path form has a segment within its "
+                                                 "bounds"}
+
+
+def test_a_step_that_no_form_can_size_is_an_error(monkeypatch):
+    monkeypatch.setattr(optimise, "optimise", fake_optimise(set(optimise.VARIANTS)))
+    with pytest.raises(optimise.SizingError, match="no form can be sized for 0.5 dB"):
+        study.study(None, None, [0.5], (1e9, 3e9), workers=1)
+
+
+def test_another_sizing_error_is_not_taken_for_a_skipped_form(monkeypatch):
+    def broken(*arguments, **settings):
+        raise optimise.SizingError("unknown form")
+    monkeypatch.setattr(optimise, "optimise", broken)
+    with pytest.raises(optimise.SizingError, match="unknown form"):
+        study.study(None, None, [0.5], (1e9, 3e9), workers=1)

@@ -9,7 +9,7 @@ from pathlib import Path
 from simstep import netlist
 from simstep.kit import ROOT, KitError
 from simstep.sizing import bias as gates
-from simstep.sizing import model, optimise, order, recentre, study, verify
+from simstep.sizing import model, optimise, order, study
 
 Z0 = 50.0
 CORNERS = optimise.CORNERS
@@ -29,64 +29,54 @@ class Sized:
     studies: dict                                   # {cell: study entry}
     bias: dict
     prediction: dict = field(default_factory=dict)  # {cell: {corner: figures}} at the band edges and centre
-    spice: dict = field(default_factory=dict)       # {cell: {corner: figures}} from ngspice, same frequencies
-    comparison: dict = field(default_factory=dict)  # {cell: verify.compare(...)}
-    recentred: dict = field(default_factory=dict)   # {cell: recentre.Recentred}
-    misses: list = field(default_factory=list)
+    spice: dict = field(default_factory=dict)       # {cell: {corner: figures}} of the extracted cells, same frequencies
     block: dict = field(default_factory=dict)       # predicted worst-corner figures of the block in its order
     correction_from: float = study.CORRECTION_FROM  # dB, least step studied with the correction pair
 
     @property
     def frequencies(self):
-        return (self.band[0], recentre.centre(self.band), self.band[1])
+        return (self.band[0], centre(self.band), self.band[1])
+
+
+def centre(band):
+    return (band[0] + band[1]) / 2
 
 
 # SIZING
 
-def size(kit, steps, band, spice=True, folder=None, workers=None, correction_from=study.CORRECTION_FROM):
-    """Study, bias and, with spice, the ngspice pass, for every step; the design stays in memory."""
+def size(kit, steps, band, folder=None, workers=None, correction_from=study.CORRECTION_FROM):
+    """Study, bias and cell order of every step on the drawn primitives at the locked and cross corners; the design
+    stays in memory."""
     folder = Path(folder or ROOT / "build" / "size" / kit.name)
-    table = model.load_table(kit, folder / "supplement")
+    table = model.load_drawn(kit)
+    corners = model.corners_of(table)
     studies = study.study(kit, table, steps, band, workers=workers, correction_from=correction_from)
     cells = {study.cell_name(step): copy.deepcopy(entry["results"][entry["chosen"]].cell)
              for step, entry in studies.items()}
 
-    # The study runs with the kit's characterisation feeds, so each chosen cell is polished again on the
-    # sized bias, which moves the off switches' capacitance, and the bias is sized once more on the result.
-    sized_bias = gates.size(kit, table, cells)
+    # The gate settling is predicted on the schematic switch, whose channel the model can turn part-way on. The
+    # study runs with the kit's characterisation feeds, so each chosen cell is polished again on the sized bias,
+    # and the bias is sized once more on the result.
+    schematic = model.load_table(kit, folder / "supplement")
+    sized_bias = gates.size(kit, schematic, cells)
     for step, entry in studies.items():
         refined = optimise.refine(kit, table, entry["results"][entry["chosen"]], band,
                                   {key: sized_bias[key] for key in BIAS_KEYS})
         cells[study.cell_name(step)] = copy.deepcopy(refined.cell)
-    sized_bias = gates.size(kit, table, cells)
+    sized_bias = gates.size(kit, schematic, cells)
     design = {"kit": kit.name, "z0": Z0, "band": [float(band[0]), float(band[1])],
               "bias": {key: sized_bias[key] for key in BIAS_KEYS}, "cell": cells}
     sized = Sized(kit, tuple(band), design, {study.cell_name(step): entry for step, entry in studies.items()},
                   sized_bias, correction_from=correction_from)
-
     for name, cell in cells.items():
-        if spice:
-            target = _predict(kit, table, cell, design["bias"], (recentre.centre(band),))[recentre.TT]["step_db"][0]
-            moved = recentre.recentre(kit, table, design, name, target, band, folder / name)
-            cells[name] = moved.cell
-            sized.recentred[name] = moved
-            sized.spice[name] = moved.figures
-        predicted = model.predict(kit, table, cells[name], corners=CORNERS, frequencies=sized.frequencies,
-                                  bias=design["bias"])
-        sized.prediction[name] = model.figures(predicted)
-        if spice:
-            sized.comparison[name] = verify.compare(predicted, sized.recentred[name].simulated)
-    sized.misses = verify.misses(sized.comparison)
+        sized.prediction[name] = model.figures(model.predict(kit, table, cell, corners=corners,
+                                                             frequencies=sized.frequencies, bias=design["bias"]))
 
     # Cell order along the line, only when every cell of att5 was sized
     if set(order.BITS) <= set(cells):
-        abcd = order.cell_abcd(kit, table, design, CORNERS)
-        design["order"], sized.block, _ = order.choose(abcd, CORNERS)
+        abcd = order.cell_abcd(kit, table, design, corners)
+        design["order"], sized.block, _ = order.choose(abcd, corners)
     return sized
-
-
-def _predict(kit, table, cell, bias, frequencies):
-    return model.figures(model.predict(kit, table, cell, corners=CORNERS, frequencies=frequencies, bias=bias))
 
 
 # CORNER TABLE
@@ -146,8 +136,9 @@ def locked_rows(kit):
     return rows
 
 
-def shortfalls(sized, rows=(), extracted=None):
-    """Lines naming each locked row and each of the tool's own targets that the sizing's figures miss.
+def shortfalls(sized, rows=(), extracted=None, agreement=None):
+    """Lines naming each locked row and each of the tool's own targets that the sizing's figures miss, with the
+    extracted re-centring and the model's agreement with the extracted cells where given.
 
     A figure that is not a number misses, so every comparison is written as the negation of a pass."""
     lines = []
@@ -155,7 +146,7 @@ def shortfalls(sized, rows=(), extracted=None):
     edges = (frequencies[0], frequencies[2])
 
     # Spread of each step over the corners, and of state 31
-    for source, figures in (("model", sized.prediction), ("ngspice", sized.spice)):
+    for source, figures in (("model", sized.prediction), ("extracted", sized.spice)):
         if not figures:
             continue
         for name, row in corner_table(figures, frequencies, edges).items():
@@ -173,17 +164,6 @@ def shortfalls(sized, rows=(), extracted=None):
                 lines.append(f"state 31 ({source}): sum of the steps {least:.3f} dB at least, "
                              f"target at least {RANGE_DB} dB")
 
-    # Model against ngspice
-    for cell, corner, state, db, deg in sized.misses:
-        lines.append(f"{cell} at {corner}, {state} state: prediction {db:.3f} dB and {deg:.2f} deg from ngspice, "
-                     f"tolerance {verify.ACCEPT_DB} dB and {verify.ACCEPT_DEG} deg")
-    for name, moved in sized.recentred.items():
-        if not moved.reached:
-            _, step = recentre.nearest(moved.trials, moved.target_db)
-            lines.append(f"{name}: ngspice re-centring kept a step of {step:.3f} dB at tt and "
-                         f"{frequencies[1] / 1e9:g} GHz, target {moved.target_db:.3f} dB within "
-                         f"{recentre.TOLERANCE_DB} dB")
-
     # Block at its worst corner
     if rows and not sized.block:
         lines.append("no block prediction to hold against the locked rows")
@@ -198,6 +178,10 @@ def shortfalls(sized, rows=(), extracted=None):
     for name, result in (extracted or {}).items():
         if not result.reached or result.phase_reached is False:
             lines.append(f"{name} on its extracted layout: {result.note}")
+    if extracted and agreement is None:
+        lines.append("no comparison of the model with the extracted cells")
+    if agreement is not None:
+        lines += agreement.misses()
     return lines
 
 
@@ -211,10 +195,10 @@ def row_misses(block, rows):
             continue
         shown = f"{value} {row['unit']}" if isinstance(value, int) else f"{value:.3f} {row['unit']}"
         if "min" in row and not value >= row["min"]:
-            lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (schematic), "
+            lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (drawn primitives), "
                          f"limit at least {row['min']:g} {row['unit']}")
         if "max" in row and not value <= row["max"]:
-            lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (schematic), "
+            lines.append(f"locked row {row['name']}: block predicted {shown} at its worst corner (drawn primitives), "
                          f"limit at most {row['max']:g} {row['unit']}")
     return lines
 
@@ -275,6 +259,8 @@ def text(sized):
         for variant, result in sized.studies[name]["results"].items():
             lines += ["", f"[cell.{name}.study.{variant}]"]
             lines += [_line(key, round(float(result.worst[key]), DECIMALS)) for key in STUDY_FIGURES]
+        for variant, reason in sized.studies[name].get("skipped", {}).items():
+            lines += ["", f"[cell.{name}.study.{variant}]", _line("skipped", reason)]
         for corner, figures in sized.prediction[name].items():
             lines += ["", f"[cell.{name}.prediction.{corner}]"]
             lines += [_line(key, [round(float(figures[key][k]), DECIMALS) for k in edges]) for key in FIGURES]

@@ -3,21 +3,22 @@ import math
 import re
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from simstep import characterise, netlist, spice
+from simstep import characterise, netlist, spice, wells
+from simstep.layout import pockets
 from simstep.sizing import design as designs
 from simstep.sizing import verify
 
-TT = "tt"
-FREQUENCIES = (1e9, 2e9, 3e9)
-STEP_AT = 1                 # 2 GHz, where the step is centred
-PHASE_AT = 2                # 3 GHz, where the phase step is centred
+FREQUENCIES = (1e9, 1.5e9, 2e9, 2.5e9, 3e9)
 STATES = ("ref", "att")
 PORTS = ("rfin", "rfout", "c", "cb", "vdd", "vss")
+GROUND = "vss"
+INSTANCES = ("xforward", "xreverse")        # the cell's two copies in the two-port deck
 RANGE_SPARE = 0.1 / 15.5    # share of each step kept for the 15.5 dB range
 TOLERANCE_DB = 0.005
 TOLERANCE_DEG = 0.1
@@ -27,6 +28,16 @@ FIRST_FINGERS = 2           # gate capacitor fingers moved by the first correcti
 LARGEST_FINGERS = 6         # gate capacitor fingers one secant step may move
 EXTRACT_TIMEOUT = 600       # s
 PROJECT = "signoff/x.toml"
+CORNER_WORKERS = 5          # ngspice runs of one trial at once, one thread each
+
+# Model against ngspice on the extracted cell, at the locked corners over the band
+MODEL_CORNERS = designs.CORNERS
+EXTRACTED_DB = 0.1          # |S21|, per cell and state, worst corner and frequency
+EXTRACTED_DEG = 1.0
+GOAL_DB = 0.05              # reported, not held
+GOAL_DEG = 0.5
+MEAN_DB = 0.03              # signed mean over the cells, largest corner, frequency and state
+MEAN_DEG = 0.3
 
 
 class ExtractionError(ValueError):
@@ -37,8 +48,10 @@ class ExtractionError(ValueError):
 class Trial:
     segment_l: float
     correction_w: float
-    step_db: list           # at 1, 2 and 3 GHz
-    phase_step_deg: float   # at 3 GHz
+    step_db: float              # mid-range over the corners at both band edges
+    step_spread_db: float       # highest less lowest over the same points
+    phase_step_deg: float       # mid-range over the same points
+    simulated: dict = field(default_factory=dict, repr=False)   # {corner: {state: Network}}
 
 
 @dataclass
@@ -50,6 +63,9 @@ class Extracted:
     phase_reached: bool = None      # None for a cell without a correction pair
     note: str = ""
     schematic: dict = field(default_factory=dict)  # segment_l and correction_w before the extracted pass
+    corners: tuple = ()
+    frequencies: tuple = FREQUENCIES
+    final: Trial = None             # the trial whose sizes were kept
 
 
 # SECANT
@@ -118,7 +134,7 @@ def _toml(value):
 
 
 def write_project(kit, design, name, folder):
-    """Scratch sign-off project holding the cell's schematic and layout alone."""
+    """Scratch sign-off project holding the cell's schematic and layout alone, with the layout's pocket table."""
     from simstep.layout import cell as tiler
 
     folder = Path(folder)
@@ -126,19 +142,34 @@ def write_project(kit, design, name, folder):
     views.mkdir(parents=True, exist_ok=True)
     (folder / "signoff").mkdir(exist_ok=True)
     (views / f"{name}.spice").write_text(netlist.cell_netlist(kit, design, name, header=False))
-    tiler.write_gds(kit, design, name, views / f"{name}.gds")
+    tiler.write_gds(kit, design, name, views / f"{name}.gds", table=pocket_table(folder, name),
+                    origin_line=f"# Drawn by simstep for the extracted re-centring of {name}.")
 
+    (folder / PROJECT).write_text(project(kit, name, PORTS))
+    return folder
+
+
+def project(kit, name, ports):
+    """A scratch sign-off configuration: the kit's locked corners and one cell, extracted with parasitics rc."""
     lines = ['kind = "analog"', f"kit = {_toml(kit.name)}"]
     for corner in kit.corners():
         lines += ["", "[[corner]]"] + [f"{key} = {_toml(value)}" for key, value in corner.items()]
     lines += ["", "[library]", 'schematic = "views/{cell}.spice"', 'layout = "views/{cell}.gds"',
-              "", "[[cell]]", f"name = {_toml(name)}", f"ports = {_toml(' '.join(PORTS))}", 'parasitics = "rc"']
-    (folder / PROJECT).write_text("\n".join(lines) + "\n")
-    return folder
+              "", "[[cell]]", f"name = {_toml(name)}", f"ports = {_toml(' '.join(ports))}", 'parasitics = "rc"']
+    return "\n".join(lines) + "\n"
+
+
+def pocket_table(folder, name):
+    return Path(folder) / "views" / f"{name}.pockets.csv"
 
 
 def extract(folder, name, timeout=EXTRACT_TIMEOUT):
     """Runs signoff extract in the scratch project and returns the extracted subcircuit's text."""
+    return read_extracted(run_extract(folder, name, timeout), name)
+
+
+def run_extract(folder, name, timeout=EXTRACT_TIMEOUT):
+    """Runs signoff extract, LVS included, in a scratch project and returns the path of the extracted netlist."""
     folder = Path(folder)
     path = folder / "build" / "extracted" / f"{name}.spice"
     path.unlink(missing_ok=True)
@@ -150,11 +181,11 @@ def extract(folder, name, timeout=EXTRACT_TIMEOUT):
     except subprocess.TimeoutExpired:
         raise ExtractionError(f"signoff extract ran past {timeout} s on {name}") from None
     (folder / "extract.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    if done.returncode != 0 or not path.is_file():
         said = (done.stdout + done.stderr).strip().splitlines()
         raise ExtractionError(f"signoff extract failed on {name} with exit {done.returncode}"
                               + (f": {said[-1][:200]}" if said else ""))
-    return read_extracted(path, name)
+    return path
 
 
 def read_extracted(path, name):
@@ -174,35 +205,116 @@ def read_extracted(path, name):
     return text
 
 
-# AC AT TT
+# POCKET JUNCTIONS
 
-def deck(kit, subcircuit, name, corner, frequencies=FREQUENCIES):
-    """Both states of one extracted cell with 50 ohm ports, the deck of the schematic check."""
-    return verify.two_port_deck(kit, subcircuit, name, corner, frequencies)
-
-
-def figures(output, frequencies=FREQUENCIES):
-    """Step in dB and phase step in degrees at each frequency from the printed S-parameters of both states."""
-    found = verify.networks(output, frequencies)
-    s21 = {label: found[label].s[:, 1, 0] for label in STATES}
-    for label, values in s21.items():
-        if np.any(values == 0):
-            raise spice.SpiceError(f"state {label}: an S21 of zero from a passive cell")
-    step = 20 * np.log10(np.abs(s21["ref"])) - 20 * np.log10(np.abs(s21["att"]))
-    phase = np.degrees(np.angle(s21["att"] / s21["ref"]))
-    return [float(x) for x in step], [float(x) for x in phase]
+def junctions(kit, folder, name, text):
+    """The extracted netlist with the kit's pocket diodes in place of Magic's junction capacitors, built as the
+    junction bench builds it: (text, {body: (body net, well net)}, parsed netlist)."""
+    folder = Path(folder)
+    try:
+        drawn = pockets.read(pocket_table(folder, name))
+        pockets.check(drawn, folder / "views" / f"{name}.gds", name, kit)
+        mos = {kit["devices"]["switch"], kit["devices"]["gate_capacitor"]}
+        rewritten, _, pairs, parsed = wells.rewrite(text, name, wells.from_pockets(drawn), GROUND, mos)
+    except (pockets.PocketError, wells.WellError) as error:
+        raise ExtractionError(f"{name}: {error}") from None
+    return rewritten, pairs, parsed
 
 
-def measure(kit, design, name, folder):
-    """Trial of one cell as drawn: extraction, then ngspice at tt."""
+def nodesets(pairs, parsed, vdd):
+    """Deep n-wells at the supply and p-wells at ground in both copies of the cell, as in the junction bench.
+
+    Ports are left out: the deck drives them, and inside an instance they have no node of their own to hint."""
+    values = {}
+    for body, well in pairs.values():
+        values[body], values[well] = 0, vdd
+    ports = set(parsed.ports)
+    return [f".nodeset v({instance}.{node})={values[parsed.net(node)]}" for instance in INSTANCES
+            for node in sorted(parsed.parent) if node not in ports and parsed.net(node) in values]
+
+
+# AC AT EVERY CORNER
+
+def corners_of(kit, names=None):
+    """Corners by name from the locked and cross corners; without names every locked corner, then every cross
+    corner."""
+    locked = {corner["name"]: corner for corner in kit.corners()}
+    if names is None:
+        return list(locked.values()) + kit.cross_corners()
+    names = list(names)
+    if not names:
+        raise ExtractionError("no corner to simulate")
+    if len(set(names)) < len(names):
+        raise ExtractionError(f"a corner is named twice in {', '.join(names)}")
+    cross = {corner["name"]: corner for corner in kit.cross_corners()} if set(names) - set(locked) else {}
+    unknown = [name for name in names if name not in locked and name not in cross]
+    if unknown:
+        raise ExtractionError(f"kit {kit.name} has no locked or cross corner {', '.join(unknown)}")
+    return [locked.get(name) or cross[name] for name in names]
+
+
+def band_points(band, points=len(FREQUENCIES)):
+    """Evenly spaced frequencies across the band, both edges included."""
+    low, high = (float(edge) for edge in band)
+    return tuple(low + (high - low) * k / (points - 1) for k in range(points))
+
+
+def simulate(kit, subcircuit, name, corner, frequencies, hints, folder):
+    """{state: Network} of one extracted cell at one corner, with the nodeset hints at the top level."""
+    deck = verify.two_port_deck(kit, subcircuit.rstrip() + "\n" + "\n".join(hints), name, corner, frequencies)
+    for instance in INSTANCES:
+        if not re.search(rf"(?im)^{instance}\s", deck):
+            raise ExtractionError(f"the two-port deck has no instance {instance} for the nodesets to reach")
+    output = spice.run(deck, folder)
+
+    # ngspice only warns on a nodeset at a node it lacks, so the hint would be lost without a word
+    log = (Path(folder) / "deck.log").read_text()
+    lost = re.search(r"(?im)^.*nodeset on non-existent node.*$", log)
+    if lost:
+        raise ExtractionError(f"{name} at {corner['name']}: {lost[0].strip()}")
+    return verify.networks(output, frequencies)
+
+
+def judge(simulated, edges):
+    """(step mid-range, step spread, phase step mid-range) over every corner at both edges, from {corner: {state:
+    Network}}; the step in dB and the phase step, attenuation state less reference, in degrees."""
+    if not simulated:
+        raise ExtractionError("no corner to judge a trial on")
+    steps, phases = [], []
+    for corner, states in simulated.items():
+        s21 = {}
+        for state in STATES:
+            network = states.get(state)
+            if network is None:
+                raise ExtractionError(f"corner {corner} has no {state} state")
+            picks = []
+            for edge in edges:
+                found = np.flatnonzero(np.isclose(network.f, edge, rtol=1e-9, atol=0))
+                if len(found) != 1:
+                    raise ExtractionError(f"corner {corner}, {state} state: no point at {edge / 1e9:g} GHz")
+                picks.append(found[0])
+            s21[state] = network.s[picks, 1, 0]
+            if not np.all(np.isfinite(s21[state])) or np.any(s21[state] == 0):
+                raise ExtractionError(f"corner {corner}, {state} state: an S21 that is zero or not finite")
+        steps += list(20 * np.log10(np.abs(s21["ref"])) - 20 * np.log10(np.abs(s21["att"])))
+        phases += list(np.degrees(np.angle(s21["att"] / s21["ref"])))
+    return ((max(steps) + min(steps)) / 2, max(steps) - min(steps), (max(phases) + min(phases)) / 2)
+
+
+def measure(kit, design, name, folder, corners=None, frequencies=FREQUENCIES):
+    """Trial of one cell as drawn: extraction, the kit's pocket diodes, then ngspice at each corner; judged at the
+    lowest and highest frequency."""
+    chosen = corners_of(kit, corners)
+    frequencies = tuple(verify.frequencies_of(frequencies))
     folder = write_project(kit, design, name, folder)
-    subcircuit = extract(folder, name)
-    corner = next((corner for corner in kit.corners() if corner["name"] == TT), None)
-    if corner is None:
-        raise ExtractionError(f"kit {kit.name} has no locked corner {TT}")
-    step, phase = figures(spice.run(deck(kit, subcircuit, name, corner), folder / "ac"))
+    text, pairs, parsed = junctions(kit, folder, name, extract(folder, name))
+    with ThreadPoolExecutor(max_workers=min(len(chosen), CORNER_WORKERS)) as pool:
+        runs = [pool.submit(simulate, kit, text, name, corner, frequencies, nodesets(pairs, parsed, corner["vdd"]),
+                            folder / "ac" / corner["name"]) for corner in chosen]
+        simulated = {corner["name"]: run.result() for corner, run in zip(chosen, runs)}
+    step, spread, phase = judge(simulated, (min(frequencies), max(frequencies)))
     cell = design["cell"][name]
-    return Trial(cell["segment_l"], float(cell.get("correction_w", 0.0)), step, phase[PHASE_AT])
+    return Trial(cell["segment_l"], float(cell.get("correction_w", 0.0)), step, spread, phase, simulated)
 
 
 # RE-CENTRING
@@ -216,22 +328,24 @@ def choose(trials, target, pair):
     otherwise the trial whose step lies nearest. The earlier trial wins a tie."""
     if not trials:
         raise ExtractionError("no trial to choose from")
-    meeting = [trial for trial in trials if abs(trial.step_db[STEP_AT] - target) <= TOLERANCE_DB]
+    meeting = [trial for trial in trials if abs(trial.step_db - target) <= TOLERANCE_DB]
     if pair and meeting:
         return min(enumerate(meeting), key=lambda item: (abs(item[1].phase_step_deg), item[0]))[1]
-    return min(enumerate(trials), key=lambda item: (abs(item[1].step_db[STEP_AT] - target), item[0]))[1]
+    return min(enumerate(trials), key=lambda item: (abs(item[1].step_db - target), item[0]))[1]
 
 
-def recentre_extracted(kit, design, name, folder, steps=4, measure=measure):
+def recentre_extracted(kit, design, name, folder, steps=4, measure=measure, corners=None):
     """Segment length, and the correction pair where the cell has one, moved by secant steps on the extracted
-    cell at tt until its step at 2 GHz meets the nominal step with the range spare and its phase step at 3 GHz
-    is near 0."""
+    cell until the mid-range of its step over the corners at both band edges meets the nominal step with the
+    range spare, and the mid-range of its phase step over the same points is near 0."""
     folder = Path(folder)
     try:
         cell = design["cell"][name]
     except KeyError:
         raise ExtractionError(f"the design has no cell {name}") from None
-    result = Extracted(cell=copy.deepcopy(cell), target_db=round(cell["step_db"] * (1 + RANGE_SPARE), 6))
+    result = Extracted(cell=copy.deepcopy(cell), target_db=round(cell["step_db"] * (1 + RANGE_SPARE), 6),
+                       corners=tuple(corner["name"] for corner in corners_of(kit, corners)),
+                       frequencies=band_points(design["band"]))
     result.schematic = {key: float(cell[key]) for key in ("segment_l", "correction_w") if key in cell}
     grid = kit["rules"]["resistor"]["grid"]
     finger = kit["gate_capacitor"]["finger_w"]
@@ -245,12 +359,13 @@ def recentre_extracted(kit, design, name, folder, steps=4, measure=measure):
             trial_design["cell"][name]["segment_l"] = key[0]
             if has_pair(cell):
                 trial_design["cell"][name]["correction_w"] = key[1]
-            seen[key] = measure(kit, trial_design, name, folder / f"trial{len(result.trials) + 1}")
+            seen[key] = measure(kit, trial_design, name, folder / f"trial{len(result.trials) + 1}", result.corners,
+                                result.frequencies)
             result.trials.append(seen[key])
         return seen[key]
 
     def on_step(w, start):
-        points = search(lambda l: trial(l, w).step_db[STEP_AT], start, max(grid, FIRST_MOVE * start),
+        points = search(lambda l: trial(l, w).step_db, start, max(grid, FIRST_MOVE * start),
                         result.target_db, TOLERANCE_DB, grid, shortest, math.inf, max(grid, LARGEST_MOVE * start),
                         steps)
         return nearest(points, result.target_db)[0]
@@ -265,60 +380,226 @@ def recentre_extracted(kit, design, name, folder, steps=4, measure=measure):
     l = on_step(w, cell["segment_l"])
     if has_pair(cell):
         w = on_phase(l, w)
-        if abs(trial(l, w).step_db[STEP_AT] - result.target_db) > TOLERANCE_DB:
+        if abs(trial(l, w).step_db - result.target_db) > TOLERANCE_DB:
             l = on_step(w, l)
 
-    final = choose(result.trials, result.target_db, has_pair(cell))
+    final = result.final = choose(result.trials, result.target_db, has_pair(cell))
     result.cell["segment_l"] = final.segment_l
     if has_pair(cell):
         result.cell["correction_w"] = final.correction_w
         result.phase_reached = abs(final.phase_step_deg) <= TOLERANCE_DEG
-    result.reached = abs(final.step_db[STEP_AT] - result.target_db) <= TOLERANCE_DB
+    result.reached = abs(final.step_db - result.target_db) <= TOLERANCE_DB
     misses = []
     if not result.reached:
-        misses.append(f"step {final.step_db[STEP_AT]:.3f} dB against {result.target_db:.3f} dB at 2 GHz")
+        misses.append(f"step mid-range {final.step_db:.3f} dB against {result.target_db:.3f} dB")
     if result.phase_reached is False:
-        misses.append(f"phase step {final.phase_step_deg:+.2f} deg at 3 GHz")
+        misses.append(f"phase step mid-range {final.phase_step_deg:+.2f} deg")
     result.note = (f"out of reach in {len(result.trials)} trials, nearest trial kept: " + "; ".join(misses)
                    if misses else "reached")
     return result
 
 
+# MODEL AGAINST THE EXTRACTED CELLS
+
+@dataclass
+class Agreement:
+    cells: dict     # {cell: {state: {"db": (|dB|, corner, Hz), "deg": (|deg|, corner, Hz)}}}, worst of each
+    mean: dict      # {"db": (signed dB, corner, Hz, state), "deg": (signed deg, corner, Hz, state)}
+
+    def worst(self, name):
+        """(dB, degrees) of one cell, the worse of its states."""
+        states = self.cells[name].values()
+        return max(error["db"][0] for error in states), max(error["deg"][0] for error in states)
+
+    def misses(self):
+        """Lines naming each cell and state past the tolerance and each part of the mean past its limit; a figure
+        that is not a number misses."""
+        lines = []
+        for name, states in self.cells.items():
+            for state, error in states.items():
+                db, deg = error["db"][0], error["deg"][0]
+                if not (db <= EXTRACTED_DB and deg <= EXTRACTED_DEG):
+                    lines.append(f"{name} on its extracted layout, {state} state: model {db:.3f} dB and {deg:.2f} deg "
+                                 f"from ngspice at worst, tolerance {EXTRACTED_DB} dB and {EXTRACTED_DEG} deg")
+        for key, unit, limit in (("db", "dB", MEAN_DB), ("deg", "deg", MEAN_DEG)):
+            value, corner, frequency, state = self.mean[key]
+            if not abs(value) <= limit:
+                lines.append(f"model against the extracted cells: mean over the cells {value:+.3f} {unit} at {corner}, "
+                             f"{frequency / 1e9:g} GHz, {state} state, limit {limit} {unit} either way")
+        return lines
+
+
+def predictor(kit, bias, folder):
+    """The model's prediction of a cell on the drawn primitives as predict(cell, corners, frequencies) -> {corner:
+    {state: Network}}; corners None means every corner of the table."""
+    from simstep.sizing import model
+
+    table = model.load_drawn(kit)
+    return lambda cell, corners, frequencies: model.predict(kit, table, cell, corners=corners,
+                                                            frequencies=frequencies, bias=bias)
+
+
+def differences(predicted, simulated, corners, frequencies):
+    """{(corner, frequency, state): (dB, degrees)} of the predicted less the simulated S21, at every corner, frequency
+    and state asked for; both sides must hold exactly these frequencies."""
+    frequencies = verify.frequencies_of(frequencies)
+    found = {}
+    for corner in corners:
+        s21 = []
+        for side, networks in (("prediction", predicted), ("simulation", simulated)):
+            states = networks.get(corner)
+            if states is None:
+                raise ExtractionError(f"the {side} has no corner {corner}")
+            for state in STATES:
+                if state not in states:
+                    raise ExtractionError(f"the {side} has no {state} state at {corner}")
+                network = states[state]
+                if len(network.f) != len(frequencies) or not np.allclose(network.f, frequencies, rtol=1e-9, atol=0):
+                    shown = ", ".join(f"{f / 1e9:g}" for f in network.f)
+                    raise ExtractionError(f"the {side} at {corner}, {state} state, is at {shown} GHz, not "
+                                          + ", ".join(f"{f / 1e9:g}" for f in frequencies))
+                values = network.s[:, 1, 0]
+                if not np.all(np.isfinite(values)) or np.any(values == 0):
+                    raise ExtractionError(f"the {side} at {corner}, {state} state, has an S21 that is zero or not "
+                                          f"finite")
+            s21.append({state: states[state].s[:, 1, 0] for state in STATES})
+        for state in STATES:
+            ours, theirs = s21[0][state], s21[1][state]
+            db = 20 * np.log10(np.abs(ours)) - 20 * np.log10(np.abs(theirs))
+            degrees = np.degrees(np.angle(ours / theirs))
+            for k, frequency in enumerate(frequencies):
+                found[corner, frequency, state] = (float(db[k]), float(degrees[k]))
+    return found
+
+
+def cell_error(found):
+    """{state: {"db": (|dB|, corner, Hz), "deg": (|deg|, corner, Hz)}}, the worst of each over corners and
+    frequencies; the earlier point wins a tie."""
+    table = {}
+    for state in STATES:
+        points = [(key, value) for key, value in found.items() if key[2] == state]
+        if not points:
+            raise ExtractionError(f"no difference to take the worst of in the {state} state")
+        table[state] = {}
+        for k, unit in enumerate(("db", "deg")):
+            (corner, frequency, _), value = max(points, key=lambda point: abs(point[1][k]))
+            table[state][unit] = (abs(value[k]), corner, frequency)
+    return table
+
+
+def mean_error(found):
+    """{"db": (signed dB, corner, Hz, state), "deg": (...)}: at each corner, frequency and state, the mean over the
+    cells of {cell: differences(...)}; the one of largest magnitude, with its sign. The earlier point wins a tie."""
+    if not found:
+        raise ExtractionError("no cell to take the mean over")
+    names = list(found)
+    points = list(found[names[0]])
+    for name in names[1:]:
+        if set(found[name]) != set(points):
+            raise ExtractionError(f"{name} is compared at other corners, frequencies or states than {names[0]}")
+    means = {point: [float(np.mean([found[name][point][k] for name in names])) for k in range(2)] for point in points}
+    result = {}
+    for k, unit in enumerate(("db", "deg")):
+        point = max(points, key=lambda point: abs(means[point][k]))
+        result[unit] = (means[point][k], *point)
+    return result
+
+
+def agree(predict, results, corners=MODEL_CORNERS):
+    """The model's prediction of each re-centred cell against the networks of its final extracted trial."""
+    found = {}
+    for name, result in results.items():
+        if result.final is None:
+            raise ExtractionError(f"{name} has no final extracted trial")
+        predicted = predict(result.cell, corners, result.frequencies)
+        found[name] = differences(predicted, result.final.simulated, corners, result.frequencies)
+    return Agreement({name: cell_error(values) for name, values in found.items()}, mean_error(found))
+
+
 # DESIGN FILE
 
-def repredict(kit, sized, results, folder):
+def repredict(sized, results, predict):
     """The model's prediction tables of the re-centred cells, so that they describe the sizes written."""
     from simstep.sizing import model
 
-    table = model.load_table(kit, Path(folder) / "supplement")
     for name in results:
-        predicted = model.predict(kit, table, sized.design["cell"][name], corners=designs.CORNERS,
-                                  frequencies=sized.frequencies, bias=sized.design["bias"])
+        corners = list(sized.prediction.get(name) or designs.CORNERS)
+        predicted = predict(sized.design["cell"][name], corners, sized.frequencies)
         sized.prediction[name] = model.figures(predicted)
+
+
+def simulated_figures(results, frequencies):
+    """{cell: {corner: figures}} of each cell's kept trial at the given frequencies, which its simulation must hold."""
+    from simstep.sizing import model
+
+    found = {}
+    for name, result in results.items():
+        if result.final is None or not result.final.simulated:
+            raise ExtractionError(f"{name}: no simulated trial was kept")
+        picked = {}
+        for corner, states in result.final.simulated.items():
+            picked[corner] = {}
+            for state, network in states.items():
+                picks = [np.flatnonzero(np.isclose(network.f, f, rtol=1e-9, atol=0)) for f in frequencies]
+                if any(len(pick) != 1 for pick in picks):
+                    raise ExtractionError(f"{name} at {corner}: the simulation does not hold "
+                                          + ", ".join(f"{f / 1e9:g}" for f in frequencies) + " GHz")
+                picked[corner][state] = model.to_network(network.a[[pick[0] for pick in picks]], frequencies)
+        found[name] = model.figures(picked)
+    return found
+
+
+def _number(value):
+    return repr(float(f"{value:.6g}"))
+
+
+def _points(result):
+    corners = ", ".join(result.corners)
+    return f"{corners} at {result.frequencies[0] / 1e9:g} and {result.frequencies[-1] / 1e9:g} GHz"
 
 
 def table_text(name, result):
     """The [cell.NAME.extracted] table of one cell's re-centring."""
-    def number(value):
-        return repr(float(f"{value:.6g}"))
-
-    lines = [f"[cell.{name}.extracted]", f"target_db = {number(result.target_db)}  # step at tt and 2 GHz",
+    lines = [f"[cell.{name}.extracted]", f"target_db = {_number(result.target_db)}  # step mid-range",
+             "corners = [" + ", ".join(_toml(corner) for corner in result.corners) + "]",
              f"reached = {'true' if result.reached else 'false'}"]
     if result.phase_reached is not None:
         lines.append(f"phase_reached = {'true' if result.phase_reached else 'false'}")
-    lines += [f"schematic_{key} = {number(value)}  # um, centred on the schematic"
+    lines += [f"schematic_{key} = {_number(value)}  # um, centred on the schematic"
               for key, value in result.schematic.items()]
     lines += [f"note = {_toml(result.note)}", "trials = ["]
     for trial in result.trials:
-        lines.append(f"  {{ segment_l = {number(trial.segment_l)}, correction_w = {number(trial.correction_w)}, "
-                     f"step_db = [{', '.join(number(round(x, 4)) for x in trial.step_db)}], "
-                     f"phase_step_deg = {number(round(trial.phase_step_deg, 3))} }},")
-    lines.append("]  # segment_l and correction_w in um, step at 1, 2 and 3 GHz, phase step at 3 GHz, all at tt")
+        lines.append(f"  {{ segment_l = {_number(trial.segment_l)}, correction_w = {_number(trial.correction_w)}, "
+                     f"step_db = {_number(round(trial.step_db, 4))}, "
+                     f"step_spread_db = {_number(round(trial.step_spread_db, 4))}, "
+                     f"phase_step_deg = {_number(round(trial.phase_step_deg, 3))} }},")
+    lines.append(f"]  # segment_l and correction_w in um; mid-ranges and spread over {_points(result)}, extracted "
+                 f"with the kit's pocket diodes")
     return "\n".join(lines)
 
 
-def text(sized, results):
-    """The design file with each re-centred cell's extracted table after the cell's own tables."""
+def error_text(name, agreement):
+    """The [cell.NAME.extracted_error] table: the model against ngspice on the extracted cell."""
+    if name not in agreement.cells:
+        raise ExtractionError(f"no model comparison of {name} on its extracted layout")
+    db, deg = agreement.worst(name)
+    corners = ", ".join(MODEL_CORNERS[:-1]) + f" and {MODEL_CORNERS[-1]}"
+    return "\n".join([f"[cell.{name}.extracted_error]",
+                      f"db = {_number(db)}  # worst |S21| difference, model against the extracted cell, both states at "
+                      f"{corners} over the band",
+                      f"deg = {_number(deg)}  # worst S21 phase difference, same points"])
+
+
+def mean_text(agreement):
+    """The [extracted_error_mean] table: the signed mean over the cells of the largest magnitude."""
+    return "\n".join(["[extracted_error_mean]",
+                      f"db = {_number(agreement.mean['db'][0])}  # model less the extracted cells, their mean at its largest",
+                      f"deg = {_number(agreement.mean['deg'][0])}"])
+
+
+def text(sized, results, agreement):
+    """The design file with each re-centred cell's extracted tables after the cell's own tables, and the mean of
+    the model's difference from the extracted cells at the end."""
     content = designs.text(sized)
     generated = f"# Generated by `{designs.command(sized.kit, sized.correction_from)}`."
     if not content.startswith(generated):
@@ -329,7 +610,7 @@ def text(sized, results):
     for index, name in enumerate(names):
         if name not in results:
             continue
-        block = "\n" + table_text(name, results[name]) + "\n"
+        block = "\n" + table_text(name, results[name]) + "\n\n" + error_text(name, agreement) + "\n"
         following = [content.find(f"\n[cell.{other}]\n") for other in names[index + 1:]]
         following = [position for position in following if position >= 0]
         if following:
@@ -337,13 +618,15 @@ def text(sized, results):
             content = content[:at] + block + content[at:]
         else:
             content = content.rstrip("\n") + "\n" + block
+    if results:
+        content = content.rstrip("\n") + "\n\n" + mean_text(agreement) + "\n"
     return content
 
 
-def write(sized, results, path):
+def write(sized, results, agreement, path):
     """Writes the design through a temporary file, read back before it takes the design's place."""
     path = Path(path)
-    content = text(sized, results)
+    content = text(sized, results, agreement)
     tomllib.loads(content)
     path.parent.mkdir(parents=True, exist_ok=True)
     spare = path.with_name(path.name + ".new")
@@ -351,11 +634,34 @@ def write(sized, results, path):
     spare.replace(path)
 
 
+# REPORT
+
 def summary(name, result):
     """Lines of the report on one cell's extracted re-centring."""
-    lines = [f"{name} on its extracted layout at tt, target {result.target_db:.3f} dB at 2 GHz: {result.note}",
-             "  segment_l  correction_w  step 1/2/3 GHz (dB)      phase 3 GHz"]
+    lines = [f"{name} on its extracted layout, mid-ranges over {_points(result)}, target {result.target_db:.3f} dB: "
+             f"{result.note}",
+             "  segment_l  correction_w  step (dB)  spread (dB)  phase step"]
     for trial in result.trials:
-        lines.append(f"  {trial.segment_l:9.3f}  {trial.correction_w:12.1f}  "
-                     + "/".join(f"{x:.3f}" for x in trial.step_db) + f"  {trial.phase_step_deg:+11.2f} deg")
+        lines.append(f"  {trial.segment_l:9.3f}  {trial.correction_w:12.1f}  {trial.step_db:9.3f}  "
+                     f"{trial.step_spread_db:11.3f}  {trial.phase_step_deg:+6.2f} deg"
+                     + ("  kept" if trial is result.final else ""))
+    return "\n".join(lines)
+
+
+def agreement_summary(agreement):
+    """Lines of the report on the model against the extracted cells."""
+    lines = [f"Model against ngspice on the extracted cells ({', '.join(MODEL_CORNERS)}), worst |S21| and phase "
+             f"differences, tolerance {EXTRACTED_DB} dB and {EXTRACTED_DEG} deg, goal {GOAL_DB} dB and {GOAL_DEG} deg:"]
+    for name, states in agreement.cells.items():
+        parts = [f"{state} {error['db'][0]:.3f} dB ({error['db'][1]}, {error['db'][2] / 1e9:g} GHz) "
+                 f"{error['deg'][0]:.2f} deg ({error['deg'][1]}, {error['deg'][2] / 1e9:g} GHz)"
+                 for state, error in states.items()]
+        db, deg = agreement.worst(name)
+        mark = ("" if db <= GOAL_DB and deg <= GOAL_DEG else "  past the goal" if db <= EXTRACTED_DB
+                and deg <= EXTRACTED_DEG else "  MISSED")
+        lines.append(f"  {name:10s} " + "; ".join(parts) + mark)
+    for key, unit, limit in (("db", "dB", MEAN_DB), ("deg", "deg", MEAN_DEG)):
+        value, corner, frequency, state = agreement.mean[key]
+        lines.append(f"  mean over the cells {value:+.4f} {unit} at {corner}, {frequency / 1e9:g} GHz, {state} state, "
+                     f"limit {limit} {unit}" + ("" if abs(value) <= limit else "  MISSED"))
     return "\n".join(lines)

@@ -7,6 +7,9 @@ import skrf
 
 from simstep import arrays, characterise, netlist, spice
 from simstep.kit import ROOT
+from simstep.sizing import primitives
+from simstep.sizing.twoport import (abcd_to_y, add_channel, cascade, parallel, reduce, series, shunt,  # noqa: F401
+                                    to_network, y_to_abcd)
 
 Z0 = 50.0
 STATES = ("ref", "att")
@@ -48,81 +51,28 @@ def _corner(table, corner_name):
         raise ModelError(f"the characterisation table has no corner {corner_name}") from None
 
 
-# TWO-PORT ALGEBRA
-# ABCD and admittance arrays are (frequencies, 2, 2), complex.
-
-def _abcd(a, b, c, d):
-    return np.stack([np.stack([a, b], axis=-1), np.stack([c, d], axis=-1)], axis=-2)
-
-
-def series(z):
-    z = np.asarray(z, dtype=complex)
-    return _abcd(np.ones_like(z), z, np.zeros_like(z), np.ones_like(z))
-
-
-def shunt(y):
-    y = np.asarray(y, dtype=complex)
-    return _abcd(np.ones_like(y), np.zeros_like(y), y, np.ones_like(y))
-
-
-def cascade(*parts):
-    result = parts[0]
-    for part in parts[1:]:
-        result = result @ part
-    return result
-
-
-def abcd_to_y(abcd):
-    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
-    return _abcd(d / b, -(a * d - b * c) / b, -1 / b, a / b)
-
-
-def add_channel(y, conductance):
-    """Stamps a channel conductance between drain (0) and source (2) of a 4-terminal admittance array."""
-    d, s = 0, 2
-    y[:, d, d] += conductance
-    y[:, s, s] += conductance
-    y[:, d, s] -= conductance
-    y[:, s, d] -= conductance
-
-
-def y_to_abcd(y):
-    y11, y12, y21, y22 = y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1]
-    return _abcd(-y22 / y21, -1 / y21, -(y11 * y22 - y12 * y21) / y21, -y11 / y21)
-
-
-def parallel(*parts):
-    """Two-ports side by side between the same pair of ports."""
-    return y_to_abcd(sum(abcd_to_y(part) for part in parts))
-
-
-def reduce(y, keep):
-    """Node admittance matrices (frequencies, n, n) reduced to the nodes in keep, the others left floating."""
-    drop = [k for k in range(y.shape[-1]) if k not in keep]
-    kept = y[:, keep][:, :, keep]
-    if not drop:
-        return kept
-    return kept - y[:, keep][:, :, drop] @ np.linalg.solve(y[:, drop][:, :, drop], y[:, drop][:, :, keep])
-
-
-def to_network(abcd, frequencies):
-    frequency = skrf.Frequency.from_f(np.asarray(frequencies, dtype=float), unit="hz")
-    return skrf.Network(frequency=frequency, s=skrf.network.a2s(abcd, Z0), z0=Z0)
-
-
 # SWITCH AND GATE CAPACITOR
 
 class SwitchModel:
-    """The kit switch and gate capacitor at one corner, from the characterisation table."""
+    """The kit switch and gate capacitor at one corner, from the characterisation table; with the drawn table, R_ON
+    is the drawn switch's."""
 
     def __init__(self, table, corner_name, kit):
         self.kit = kit
         self.corner_name = corner_name
         entry = _corner(table, corner_name)
+        self.drawn = entry.get("drawn")
+        self.entry = entry
+        self.devices = None
         try:
-            switch, capacitor = entry["switch"], entry["gate_capacitor"]
             self.vdd = _number(entry["vdd"], f"{corner_name}.vdd")
             self.l = _number(kit["switch"]["l"], "the kit's switch l")
+        except (KeyError, TypeError) as error:
+            raise ModelError(f"the characterisation table at {corner_name} has no {error}") from None
+        if self.drawn is not None and "switch" not in entry:
+            return
+        try:
+            switch, capacitor = entry["switch"], entry["gate_capacitor"]
             self.vth = _number(switch["vth"], f"{corner_name}.switch.vth", positive=False)
             self.r_on_w = _number(switch["r_on_w"], f"{corner_name}.switch.r_on_w")
             self.c_g_per_um = _number(switch["c_g"], f"{corner_name}.switch.c_g") * 1e-15
@@ -131,13 +81,15 @@ class SwitchModel:
             raise ModelError(f"the characterisation table at {corner_name} has no {error}") from None
         if self.vdd <= self.vth:
             raise ModelError(f"{corner_name}: the fitted threshold {self.vth} V is not below vdd {self.vdd} V")
-        self.entry = entry
-        self.devices = None
 
     def r_on(self, w_um):
         """As measured, small-signal at VGS = vdd and VDS = 0. The triode fit is good to 10 % only, so the model
-        takes no more from it than Vth, for a gate part-way through a transition."""
-        return self.r_on_w / _number(w_um, "a switch width")
+        takes no more from it than Vth, for a gate part-way through a transition. On the drawn table, R_ON*W of the
+        drawn switches, interpolated in width."""
+        w_um = _number(w_um, "a switch width")
+        if self.drawn is not None:
+            return drawn_r_on_w(self.drawn, self.kit, w_um) / w_um
+        return self.r_on_w / w_um
 
     def c_gate(self, w_um):
         return self.c_g_per_um * _number(w_um, "a switch width")
@@ -301,6 +253,9 @@ def cell_twoport(kit, table, cell, corner_name, state, frequencies, bias=None):
     ohm = feeds(kit, table, corner_name, bias)
     attenuate = state == "att"
 
+    if switch.drawn is not None:
+        parts = drawn_parts(kit, switch.drawn, cell, form, attenuate, frequencies, ohm, bias)
+        return _joined(parts, frequencies)
     parts = []
     for one in form.switches:
         on = (one.feed == "c") == attenuate
@@ -310,7 +265,10 @@ def cell_twoport(kit, table, cell, corner_name, state, frequencies, bias=None):
     if cell.get("correction"):
         pair = switch.pair(cell["correction_w"], frequencies, ohm["cap"], ohm["body"])
         parts += [(outer, inner, pair) for _, outer, inner in form.corrections]
+    return _joined(parts, frequencies)
 
+
+def _joined(parts, frequencies):
     nodes = list(PORTS) + sorted({node for a, b, _ in parts for node in (a, b)} - set(PORTS) - {GROUND})
     y = np.zeros((len(frequencies), len(nodes), len(nodes)), dtype=complex)
     for a, b, part in parts:
@@ -319,10 +277,98 @@ def cell_twoport(kit, table, cell, corner_name, state, frequencies, bias=None):
 
 
 def predict(kit, table, cell, corners=None, frequencies=(1e9, 2e9, 3e9), bias=None):
-    """{corner: {state: Network}} of one cell."""
-    names = [corner["name"] for corner in kit.corners()] if corners is None else list(corners)
+    """{corner: {state: Network}} of one cell, by default at every corner of the table."""
+    names = corners_of(table) if corners is None else list(corners)
     return {name: {state: cell_twoport(kit, table, cell, name, state, frequencies, bias) for state in STATES}
             for name in names}
+
+
+def corners_of(table):
+    """The corners a table describes: the locked ones, and with the drawn table the cross corners too."""
+    try:
+        return list(table["corner"])
+    except (KeyError, TypeError):
+        raise ModelError("the characterisation table has no corners") from None
+
+
+# DRAWN PRIMITIVES
+# Each switch, correction pair and RF segment as the tiler draws it, extracted with its pocket diodes; the body,
+# well and pair gate sit on the fixed feed inside the primitive, and the switch gate is left for the design's R_gate.
+
+def drawn_r_on_w(entry, kit, w_um):
+    """R_ON*W of the drawn switch from its on-state channel at the table's lowest frequency, linear in width."""
+    part = entry["switch"]
+    widths = np.asarray(part["sizes"], dtype=float) * kit["switch"]["finger_w"]
+    r_on_w = -1 / part["on"][:, 0, 0, 2].real * widths
+    if not np.all(r_on_w > 0):
+        raise ModelError("the drawn table holds an on switch without a positive R_ON")
+    return float(np.interp(w_um, widths, r_on_w))
+
+
+def _drawn_feed(bias, entry):
+    if bias is None:
+        return
+    for key in ("r_body_l", "r_well_l", "r_cap_l"):
+        if not isinstance(bias, dict) or key not in bias:
+            raise ModelError(f"the design's bias table has no {key}")
+        value = bias[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"the design's {key} is not a number: {value!r}")
+        if abs(float(value) - entry["feed_l"]) > 1e-6:
+            raise ModelError(f"the design's {key} = {bias[key]:g} um, but the drawn table's body, well and pair gate "
+                             f"feeds are {entry['feed_l']:g} um")
+
+
+def drawn_parts(kit, entry, cell, form, attenuate, frequencies, ohm, bias):
+    """(node, node, ABCD) of every switch, array and correction pair of a cell, from the drawn table."""
+    _drawn_feed(bias, entry)
+    try:
+        return _drawn_parts(kit, entry, cell, form, attenuate, frequencies, ohm)
+    except primitives.DrawnError as error:
+        raise ModelError(str(error)) from None
+
+
+def _drawn_parts(kit, entry, cell, form, attenuate, frequencies, ohm):
+    parts = []
+    for one in form.switches:
+        on = (one.feed == "c") == attenuate
+        try:
+            nf = netlist.fingers(kit, cell[one.width])
+        except netlist.DesignError as error:
+            raise ModelError(str(error)) from None
+        y = primitives.stored(entry, "switch", "on" if on else "off", nf, frequencies)
+        y[:, 1, 1] += 1 / ohm["gate"]
+        parts.append((one.d, one.s, y_to_abcd(reduce(y, [0, 2]))))
+    for _, start, end, key in form.arrays:
+        shape = cell[key]
+        y = primitives.array_admittance(entry, cell["segment_l"], shape["series"], shape["parallel"], frequencies)
+        parts.append((start, end, y_to_abcd(y)))
+    if cell.get("correction"):
+        try:
+            nf = netlist.fingers(kit, cell["correction_w"], "gate_capacitor")
+        except netlist.DesignError as error:
+            raise ModelError(str(error)) from None
+        pair = y_to_abcd(primitives.stored(entry, "pair", "inverted", nf, frequencies))
+        parts += [(outer, inner, pair) for _, outer, inner in form.corrections]
+    return parts
+
+
+def load_drawn(kit, path=None):
+    """The characterisation table with the drawn primitives at every locked and cross corner, in memory; the cross
+    corners hold the drawn table and their bias resistor line alone."""
+    table = copy.deepcopy(characterise.load_table(kit))
+    try:
+        found = primitives.load(kit, path)
+    except primitives.DrawnError as error:
+        raise ModelError(str(error)) from None
+    for corner in primitives.corners(kit):
+        name = corner["name"]
+        entry = table["corner"].setdefault(name, {"process": corner["process"], "vdd": float(corner["vdd"]),
+                                                  "temp": float(corner["temp"])})
+        heads, per_um = found[name]["bias_resistor"]
+        entry.setdefault("bias_resistor", {"heads": heads, "per_um": per_um})
+        entry["drawn"] = found[name]
+    return table
 
 
 def db(values):

@@ -7,8 +7,9 @@ from scipy import optimize
 from simstep import pads
 from simstep.sizing import model
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ff_cold")     # the locked corners; the drawn table adds the cross corners
 TT = "tt"
+HOT = "ss_hot"
 Z0 = 50.0
 
 RANGE_DB = 15.5             # the block's range
@@ -34,6 +35,7 @@ POLISH_MAXFEV = 120
 
 # Cost weights against 1 dB of worst-corner step error
 LOSS_WEIGHT = 0.2           # per dB of reference loss
+BLOCK_LOSS_WEIGHT = 0.3     # per dB of reference loss at ss_hot and the upper band edge, the cell's part of the block's
 PHASE_WEIGHT = 0.05         # per degree of phase step
 S11_WEIGHT = 0.1            # per dB of S11 above S11_LIMIT
 S11_LIMIT = -15.0           # dB
@@ -57,6 +59,10 @@ VARIANTS = {
 
 
 class SizingError(ValueError):
+    pass
+
+
+class NoShape(SizingError):
     pass
 
 
@@ -88,12 +94,19 @@ def worst(figures, step_db):
     }
 
 
+def block_loss(figures):
+    """The cell's reference loss at ss_hot and the upper band edge, where the block loses most; 0 without ss_hot."""
+    return figures[HOT]["ref_il_db"][-1] if HOT in figures else 0.0
+
+
 def cost(figures, step_db, share=0.0):
-    """Worst-corner step error traded against reference loss, phase step and S11, with the range share, the
-    step's spread and the shunt switch's R_ON share as penalties."""
+    """Worst-corner step error traded against reference loss, the cell's part of the block's loss at ss_hot and
+    the upper band edge, phase step and S11, with the range share, the step's spread and the shunt switch's R_ON
+    share as penalties. The cells are sized one at a time, so the block's loss enters as the sum of its cells'."""
     found = worst(figures, step_db)
     shortfall = max(0.0, range_share(step_db) - found["step_low_db"])
-    return (found["step_error_db"] + LOSS_WEIGHT * found["ref_il_db"] + PHASE_WEIGHT * found["phase_step_deg"]
+    return (found["step_error_db"] + LOSS_WEIGHT * found["ref_il_db"] + BLOCK_LOSS_WEIGHT * block_loss(figures)
+            + PHASE_WEIGHT * found["phase_step_deg"]
             + S11_WEIGHT * max(0.0, found["s11_db"] - S11_LIMIT) + RANGE_WEIGHT * shortfall
             + SPREAD_WEIGHT * max(0.0, found["step_spread_db"] - spread_target(step_db))
             + RULE_WEIGHT * max(0.0, share / SHUNT_SHARE - 1))
@@ -302,7 +315,8 @@ def _scale(unit, low, high):
 
 # OPTIMISER
 
-def evaluate(kit, table, cell, frequencies, bias=None, corners=CORNERS):
+def evaluate(kit, table, cell, frequencies, bias=None, corners=None):
+    """Figures of a cell at the given corners, by default every corner of the table."""
     return model.figures(model.predict(kit, table, cell, corners=corners, frequencies=frequencies, bias=bias))
 
 
@@ -316,7 +330,7 @@ def optimise(kit, table, variant, step_db, band, correction=False, bias=None):
         raise SizingError(f"unknown form {variant!r} (known: {', '.join(VARIANTS)})")
     candidates = shapes(kit, table, variant, step_db)
     if not candidates:
-        raise SizingError(f"no array shape of the {variant} form has a segment within its bounds for {step_db:g} dB")
+        raise NoShape(f"no array shape of the {variant} form has a segment within its bounds for {step_db:g} dB")
     spaces = [Space(kit, table, variant, step_db, arrays, correction) for arrays, _ in candidates]
     judge = Judge(kit, table, step_db, tuple(band), bias)
     size = len(spaces[0].names)

@@ -57,13 +57,18 @@ def cores():
 
 
 def _size(job):
+    """A sized form, or the reason it cannot be sized for the step (no array shape within the segment bounds)."""
     kit, table, variant, step_db, band, bias, correction_from = job
-    return optimise.optimise(kit, table, variant, step_db, band, correction=step_db >= correction_from, bias=bias)
+    try:
+        return optimise.optimise(kit, table, variant, step_db, band, correction=step_db >= correction_from, bias=bias)
+    except optimise.NoShape as error:
+        return str(error)
 
 
 def study(kit, table, steps, band, bias=None, workers=None, correction_from=CORRECTION_FROM):
-    """{step: {"results": {variant: Sized}, "chosen": variant, "reason": sentence}} for every step and form;
-    steps from correction_from dB up are sized with the correction pair where the form has one."""
+    """{step: {"results": {variant: Sized}, "skipped": {variant: reason}, "chosen": variant, "reason": sentence}} for
+    every step and form; steps from correction_from dB up are sized with the correction pair where the form has one.
+    A form with no array shape within the segment bounds for a step is skipped with its reason."""
     jobs = [(kit, table, variant, step_db, tuple(band), bias, correction_from)
             for step_db in steps for variant in optimise.VARIANTS]
     workers = workers or min(len(jobs), cores(), 5)
@@ -75,7 +80,14 @@ def study(kit, table, steps, band, bias=None, workers=None, correction_from=CORR
 
     found = {}
     for job, result in zip(jobs, sized):
-        found.setdefault(job[3], {"results": {}})["results"][job[2]] = result
-    for entry in found.values():
+        entry = found.setdefault(job[3], {"results": {}, "skipped": {}})
+        if isinstance(result, str):
+            entry["skipped"][job[2]] = result
+        else:
+            entry["results"][job[2]] = result
+    for step_db, entry in found.items():
+        if not entry["results"]:
+            raise optimise.SizingError(f"no form can be sized for {step_db:g} dB: "
+                                       + "; ".join(entry["skipped"].values()))
         entry["chosen"], entry["reason"] = choose(entry["results"])
     return found
