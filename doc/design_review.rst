@@ -66,22 +66,22 @@ Each row below is one finding of the design review of the architecture, worked a
      - MOS and poly spread independently, and the sign-off corners pair slow MOS with high resistors, which partly cancel in the cells whose series arm is the pad switch. At slow MOS with low resistors (85 C, supply -10 %) the block's RMS error was 1.34 dB, and at fast MOS with high resistors (-40 C, supply +10 %) its range was 14.69 dB.
      - serious
      - The form study, the optimiser and an ac bench of our own at five corners, the three sign-off corners and the two cross corners, held to the same limits.
-     - The cross-corner bench (benches/cross.py) runs the ac deck on the extracted att5 at ss_lowres and ff_highres, two corners of the kit file, and tests/test_cross_bench.py shows that each deck loads the intended model sections and that on the schematic att5 its decks reproduce the ac bench at ss_hot within 2e-6. In the sign-off run on commit 7e39b15 the RMS error was 1.344 dB at ss_lowres and the range 14.687 dB at ff_highres; seven of the twelve cross rows miss and are listed. The form study and the optimiser still see the three sign-off corners only.
+     - The cross-corner bench (benches/cross.py) runs the ac deck on the extracted att5 at ss_lowres and ff_highres, two corners of the kit file, and tests/test_cross_bench.py shows that each deck loads the intended model sections and that on the schematic att5 its decks reproduce the ac bench at ss_hot within 2e-6. In the sign-off run on commit 7e39b15 the RMS error was 1.344 dB at ss_lowres and the range 14.687 dB at ff_highres; seven of the twelve cross rows miss and are listed. The form study and the optimiser now size at the five corners on the drawn primitives (`simstep size`); attempt 4, sized so, spreads its cells 0.22 to 0.67 dB over the five corners on the model, and at ss_lowres its RMS error is 0.524 dB and its RMS phase 3.39 deg (doc/att5_sky130.md).
    * - 12
      - The tool sizes on schematic switches. It predicted a reference loss of 2.16 dB (tt) and 2.85 dB (ss_hot) at 3 GHz, and the extracted block lost 4.18 and 4.86 dB, because the drawn switch has about 1,220 ohm um and 0.52 fF/um against 756 ohm um and 0.35 fF/um on its schematic line.
      - serious
      - Drawn primitives (extracted, with the kit's junctions) in the sizing model, a second stated tolerance against the extracted cells, and the block's reference loss in the optimiser's cost.
-     - Not built yet. The tool's stated tolerance covers the schematic netlist only.
+     - `simstep characterise --drawn` extracts every switch and pair size and every array shape with the kit's pocket diodes and measures them at five corners (simstep/kits/sky130_drawn.csv); the model, the form study and the optimiser size on it, with each cell's loss at ss_hot and 3 GHz in the cost. tests/test_drawn_cell.py holds the model to ngspice on cells built from the extracted primitives (within 0.01 dB and 0.1 deg) and shows a bypass switch one finger narrower told apart; tests/test_primitives.py and tests/test_drawn.py cover the table, its interpolation and a held-out array. Attempt 4, sized on it, still loses 4.86 dB at tt and 5.33 dB at ss_hot: the model holds the small cells to 0.06 dB and 0.3 deg of their extraction, but misses the others by up to 0.78 dB and 7.5 deg because it leaves out the cells' vss network (doc/att5_sky130.md), so the ref_il rows still miss.
    * - 13
      - The switched shunt in the 0.5 and 1 dB cells moves with the poly at ss_hot and ff_cold, and the 1 dB cell spreads 0.43 to 0.61 dB on drawn figures (estimate from a lumped two-port).
      - serious
      - The switched shunt is not used. The loss levers are wide bypass switches in the small cells, a series-shunt-series bypass for the 8 dB cell, the inner-node capacitance and the block's loss in the optimiser's cost.
-     - The form study has no switched shunt. The series-shunt-series bypass and the loss in the cost are not built yet.
+     - The form study has no switched shunt, and each cell's reference loss at ss_hot and 3 GHz is in the optimiser's cost (tests/test_optimise.py holds the term to its weight). The series-shunt-series bypass is not built yet.
    * - 14
      - Five cells each 0.1 dB and 1 deg high in the same sense pass a per-cell tolerance of 0.1 dB and 1 deg and give 0.27 dB and 2.7 deg RMS. Every extracted cell of attempt 1 stepped high at 1 GHz and led at 3 GHz.
      - serious
      - The signed mean of the prediction error over the five cells is held to 0.03 dB and 0.3 deg, and the last pass re-centres on the extracted cells at five corners and both band edges.
-     - Not built yet.
+     - `simstep size --all --extracted` re-centres each cell on its extracted layout with the kit's pocket diodes at the five corners and both band edges, then holds the model to the kept trials per cell and state (0.1 dB and 1 deg) and by the signed mean over the five cells (0.03 dB and 0.3 deg), and writes both into the design. tests/test_extracted_agreement.py has a case just inside and just past each limit, worst points in both orders and a mean of each sign. On attempt 4 the means are -0.141 dB and -2.79 deg, past both limits, and three cells miss the per-cell limit; the misses are listed in signoff/pending.
    * - 15
      - 20 ns of .tran at 25 ps on the extracted att5 took 24 s at tt on one core, so 1 us runs of four transitions at three corners cannot finish in CI.
      - serious

@@ -44,11 +44,13 @@ Every package that the specification names is installed from PyPI as named (nump
 
 ## Sizing
 
-`simstep size --step 8 --band 1e9 3e9 --kit sky130` sizes one cell and prints the chosen form, the drawn arrays, the switch widths, the bias resistors and the predicted step, reference loss, phase step and S11 at each corner and band edge. `simstep size --all --kit sky130` sizes the five cells of att5 and the cell order and writes designs/att5_sky130.toml, which the netlister and the tiler read. `--no-spice` leaves out the last pass on ngspice, and `--correction-from DB` sets the least step whose forms are studied with a correction pair (4 dB by default).
+`simstep size --step 8 --band 1e9 3e9 --kit sky130` sizes one cell and prints the chosen form, the drawn arrays, the switch widths, the bias resistors and the predicted step, reference loss, phase step and S11 at each corner and band edge. `simstep size --all --kit sky130` sizes the five cells of att5 and the cell order and writes designs/att5_sky130.toml, which the netlister and the tiler read. With `--extracted` the tool then draws each cell, extracts it with `signoff extract`, puts the kit's pocket diodes in place of Magic's junction capacitors and re-centres the cell on ngspice at the five corners and both band edges (below). `--correction-from DB` sets the least step whose forms are studied with a correction pair (4 dB by default).
 
-For each step the tool sizes five forms (pi, pi whose pad switch is the series arm, T, bridged T and switched path) with a bounded, seeded differential-evolution optimiser over the three corners, and keeps the form with the least worst-corner step error. Each cell is predicted as a cascade of ABCD two-ports of the drawn arrays and of the switches and correction pairs, whose small-signal admittances are measured in ngspice per finger count. The last pass runs ngspice on the cell's schematic netlist at the three corners and re-centres the segment length on it. With `--extracted` the tool then draws each cell, extracts it with `signoff extract` and re-centres it on its extracted netlist at tt, recording every trial in the design. The block figures and the cell order it prints with `--extracted` are still those of the schematic pass.
+For each step the tool sizes five forms (pi, pi whose pad switch is the series arm, T, bridged T and switched path) with a bounded, seeded differential-evolution optimiser at five corners, the three locked ones and the cross corners ss_lowres and ff_highres, and keeps the form with the least worst-corner step error. A form with no array shape inside the segment bounds for a step is skipped, and the report says why. The cost carries each cell's reference loss at ss_hot and the upper band edge, the cell's part of the block's loss there, besides the worst-corner loss. Each cell is predicted as a network of its drawn primitives, joined at the cell's nodes: every switch, correction pair and array as the tiler draws it, extracted and measured at each corner (Drawn primitives, below). The gate bias resistor is sized for settling on the schematic switch, whose channel the model can turn part-way on.
 
-`simstep size` keeps its working files under build/size/KIT (the model's device measurements, each cell's ngspice re-centring runs and, with `--extracted`, each cell's extraction project). Its exit status is:
+The last pass, with `--extracted`, moves the segment length and then the correction pair by secant steps. Each trial is the cell drawn, extracted and simulated at the five corners, and is judged on the mid-range of its step over the five corners at both band edges, against the nominal step with its share of the range spare, and on the mid-range of its phase step, against 0. Every trial is recorded in the design. The model is then held to the kept trial of each cell (the second tolerance below), and the error is written in the design as `[cell.NAME.extracted_error]` and `[extracted_error_mean]`.
+
+Each run keeps its working files in its own folder, build/size/KIT/run-DATE-TIME-XXXX, which it prints first. `--folder` names another. Its exit status is:
 
 | status | meaning |
 |---|---|
@@ -57,11 +59,11 @@ For each step the tool sizes five forms (pi, pi whose pad switch is the series a
 | 2 | the command line was refused |
 | 3 | the design was written, but some figure misses a locked row or a target of the tool; the misses are listed at the end under MISSED |
 
-The targets are the per-cell step spread over the corners, the spread and sum of state 31, the prediction tolerance below, the ngspice re-centring target, the -12 dB reflection target of the cell order and, with `--extracted`, the extracted step and phase targets.
+The targets are the per-cell step spread over the corners, the spread and sum of state 31, the -12 dB reflection target of the cell order and, with `--extracted`, the extracted step and phase targets and the second tolerance.
 
-`simstep predict --kit sky130 [--design FILE] [--spice tt ss_hot ff_cold]` prints the tool's block figures of a design at every sign-off corner and, with `--spice`, the same figures from ngspice on the block's schematic at the given corners, with the largest difference per state. It exits 3 when the block misses a locked ac row at its worst corner or the comparison misses its tolerance.
+`simstep predict --kit sky130 [--design FILE] [--spice tt ss_hot ff_cold]` prints the schematic model's block figures of a design at the locked corners and, with `--spice`, the same figures from ngspice on the block's schematic at the given corners, with the largest difference per state. It exits 3 when the block misses a locked ac row at its worst corner or the comparison misses its tolerance.
 
-The tool states its accuracy against ngspice on the schematic netlist, from 1 to 3 GHz at each corner:
+The tool states two tolerances. The first holds its schematic model against ngspice on the schematic netlist, from 1 to 3 GHz at each locked corner:
 
 | what | tolerance |
 |---|---|
@@ -73,7 +75,22 @@ The tool states its accuracy against ngspice on the schematic netlist, from 1 to
 | att5: S11 and S22 maxima | 0.5 dB |
 | att5: monotonic states | equal |
 
-tests/test_acceptance.py holds every cell of the committed design to it at three corners, and tests/test_block_prediction.py holds the att5 cascade at tt. The schematic netlist carries the drawn junction areas but none of the layout's wiring and no pocket junctions, so the extracted block differs from the prediction by more than this (doc/att5_sky130.md).
+tests/test_acceptance.py holds every cell of the committed design to it at three corners, and tests/test_block_prediction.py holds the att5 cascade at tt.
+
+The second holds the sizing model, on the drawn primitives, against ngspice on each extracted cell with the kit's pocket diodes, at tt, ss_hot and ff_cold from 1 to 3 GHz:
+
+| what | tolerance | goal |
+|---|---|---|
+| each cell, each state: worst \|S21\| and phase difference | 0.1 dB and 1 deg | 0.05 dB and 0.5 deg |
+| the five cells: signed mean of the difference, worst corner, frequency and state | 0.03 dB and 0.3 deg | |
+
+A miss of the second tolerance is listed under MISSED. The model joins the primitives exactly as drawn, so what it leaves out is the cell's own wiring: the RF trunks, the ground return of the shunt arms through the tap bars, and the substrate between the pockets and the taps (doc/att5_sky130.md gives the figures). tests/test_drawn_cell.py holds the model to ngspice on a cell built from the extracted primitives themselves.
+
+## Drawn primitives
+
+`simstep characterise --drawn --kit sky130` draws every primitive the optimiser may choose as the tiler draws it in a cell, each beside a substrate tap: the switch at every finger count (1 to 40 fingers of 10 um), the correction pair at every finger count (1 to 20 fingers of 5 um), 13 bare RF segments from the shortest allowed to 20 um, and every array shape (1 to 4 segments in series, 1 to 16 in parallel) at segment lengths of 6 and 16 um. It extracts each with `signoff extract` (parasitics rc, LVS included), puts the kit's pocket diodes in place of Magic's junction capacitors as the junction bench does, and ties the substrate under the poly to vss. ngspice then measures the terminal admittances at the five corners from 1 to 3 GHz, with the body, the well and the pair's gate on the kit's bias resistor of the fixed feed length (2.74 um) and the switch gate left for the design's R_gate. The table, simstep/kits/sky130_drawn.csv, is generated and says so; it keeps 1, 2 and 3 GHz.
+
+The measured accuracy chose the cover. Linear and cubic interpolation between finger counts missed held-out switches by up to 0.7 deg in S21, because Magic breaks each pocket's wells into RC pieces of its own, so every finger count is measured. Segments are interpolated in length, and an array of any length is its strings of bare segments plus the rest of the drawn array of that shape, interpolated between the two lengths. The command measures, and does not store, two segment lengths, five arrays of other lengths and every primitive at 1.5 and 2.5 GHz, and fails if the table misses any of them by more than 0.035 dB or 0.25 deg in S21 between 50 ohm ports.
 
 ## Kit characterisation
 
@@ -81,13 +98,13 @@ tests/test_acceptance.py holds every cell of the committed design to it at three
 
 ## Design attempts
 
-The committed design, designs/att5_sky130.toml, is attempt 1. Attempts 2 and 3 are kept as design files under designs/attempts/, each headed by the command that sized it, and any of them is built into build/attempt/NAME and measured with the ac bench after extraction by
+The committed design, designs/att5_sky130.toml, is attempt 1, which meets the most rows. Attempts 2, 3 and 4 are kept as design files under designs/attempts/, each headed by the command that sized it; attempt 4 is the first sized on the drawn primitives. Any of them is built into build/attempt/NAME and measured with the ac bench after extraction by
 
 ```
 make attempt DESIGN=designs/attempts/att5_sky130_attempt2.toml
 ```
 
-`make attempt DESIGN=designs/att5_sky130.toml` measures attempt 1 the same way. doc/att5_sky130.md gives the figures of all three.
+`make attempt DESIGN=designs/att5_sky130.toml` measures attempt 1 the same way. doc/att5_sky130.md gives the figures of all four, and for attempt 4 those of the junction and cross-corner benches as well.
 
 ## Layout of the repository
 
@@ -114,4 +131,4 @@ Two command benches of our own run the same deck and post script on the extracte
 
 Magic's pocket capacitors are a fault of the extraction that the sign-off command uses, so the locked ac rows are judged without most of that load. This stands in signoff/pending as a row that starts with 'tool:', and the junction rows stand in for it.
 
-`make test` and `make signoff` write under build/: the tests' own sign-off runs of stand-in cells go to build/signoff/CASE, the sign-off run to build/signoff/att5_sky130, and `simstep size` and `simstep predict` to build/size/KIT and build/predict/KIT.
+`make test` and `make signoff` write under build/: the tests' own sign-off runs of stand-in cells go to build/signoff/CASE, the sign-off run to build/signoff/att5_sky130, `simstep size` to a folder of each run under build/size/KIT, `simstep predict` to build/predict/KIT and `simstep characterise --drawn` to build/drawn/KIT.

@@ -88,7 +88,7 @@ With the kit's junctions the range falls by 0.07 to 0.12 dB and misses at every 
 
 Both attempts were sized at commit 8382449, built and measured there with `make attempt DESIGN=...`, which runs `signoff sim signoff/att5_sky130.toml ac` on the extracted block at the three corners and in 40 mismatch samples. `make attempt` exits non-zero when a row misses, after printing every figure.
 
-Attempt 2 (designs/attempts/att5_sky130_attempt2.toml, `simstep size --all --kit sky130 --extracted`) re-centres each cell's segment length and correction pair on its extracted layout at tt and 2 GHz after the schematic pass. Its 4 dB and 8 dB cells came out as pi pads with correction pairs of 25 and 55 um. The extracted pass could not reach step8db's target phase step in 10 trials and kept the nearest trial.
+Attempt 2 (designs/attempts/att5_sky130_attempt2.toml, `simstep size --all --kit sky130 --extracted` at commit 8382449, when that pass ran at tt alone) re-centres each cell's segment length and correction pair on its extracted layout at tt and 2 GHz after the schematic pass. Its 4 dB and 8 dB cells came out as pi pads with correction pairs of 25 and 55 um. The extracted pass could not reach step8db's target phase step in 10 trials and kept the nearest trial.
 
 Attempt 3 (designs/attempts/att5_sky130_attempt3.toml, the same command with `--correction-from 0.5`) studies every form with a correction pair, so every cell carries one (5 to 55 um).
 
@@ -106,6 +106,58 @@ Both attempts meet the states and RMS phase rows and come close to the RMS error
 
 The reference loss is the common limit of all three attempts. The drawn switches extract with more resistance and capacitance than their schematic lines, and the tool sizes on the schematic lines. The loss must come down before the correction pairs can be afforded.
 
+## Attempt 4: sized on the drawn primitives
+
+Attempt 4 (designs/attempts/att5_sky130_attempt4.toml) was sized with `simstep size --all --kit sky130 --extracted`, with the model on the drawn table (simstep/kits/sky130_drawn.csv) at the five corners and the block's reference loss at ss_hot in the cost. The run (folder build/size/attempt4) took 1,231 s on five cores: about 8 minutes of form study and 13 of re-centring on the extracted cells. The form space is the same as for attempt 1. The switched path could not be sized for 0.5 dB, because the drawn bypass loss leaves no pad with an array inside the segment bounds.
+
+| cell | form | arrays | switches (um) | pair (um) |
+|---|---|---|---|---|
+| step0p5db | pi, pad switch as series arm | shunt 1 x 1 of 15.81 um | bypass 390, pad 250, shunt 60 | |
+| step1db | pi, pad switch as series arm | shunt 1 x 1 of 18.725 um | bypass 360, pad 90, shunt 60 | |
+| step2db | bridged T | bridge 1 x 16, arm 1 x 6, shunt 1 x 2 of 4.27 um | bypass 330, pad 330, shunt 260 | |
+| step4db | pi | series 1 x 16, shunt 1 x 2 of 6.65 um | bypass 390, pad 390, shunt 200 | 30 |
+| step8db | pi | series 1 x 9, shunt 1 x 5 of 8.175 um | bypass 350, pad 350, shunt 400 | 80 |
+
+The figures below come from `signoff sim signoff/att5_sky130.toml ac junction cross -D build=build/attempt/att5_sky130_attempt4` on the extracted block (5 min 23 s on six cores). Attempt 1's figures are those of the sections above.
+
+| row | limit | attempt 4: tt | ss_hot | ff_cold | 40 samples | attempt 1, worst |
+|---|---|---|---|---|---|---|
+| range (dB) | at least 15.5 | 15.536 | 15.786 | 15.240 | 15.519 | 15.514 |
+| monotonic states | 32 | 29 | 29 | 29 | 29 | 30 |
+| RMS attenuation error (dB) | at most 0.3 | 0.435 | 0.470 | 0.436 | 0.443 | 0.644 |
+| RMS phase (deg) | at most 3 | 1.85 | 1.48 | 2.46 | 1.86 | 6.85 |
+| reference loss (dB) | at most 4 | 4.86 | 5.33 | 4.29 | 4.86 | 4.86 |
+| S11 (dB) | at most -10 | -7.76 | -8.00 | -7.17 | -7.75 | -11.08 |
+| S22 (dB, stretch) | at most -10 | -7.42 | -7.65 | -7.07 | | -10.23 |
+
+| row | limit | attempt 4: junction tt | ss_hot | ff_cold | cross ss_lowres | ff_highres |
+|---|---|---|---|---|---|---|
+| range (dB) | at least 15.5 | 15.432 | 15.682 | 15.164 | 15.281 | 15.750 |
+| monotonic states | 32 | 29 | 29 | 29 | 29 | 32 |
+| RMS attenuation error (dB) | at most 0.3 | 0.414 | 0.440 | 0.423 | 0.524 | 0.444 |
+| RMS phase (deg) | at most 3 | 1.85 | 2.08 | 2.53 | 3.39 | 2.54 |
+| reference loss (dB) | at most 4 | 5.18 | 5.81 | 4.46 | 5.44 | 4.24 |
+| S11 (dB) | at most -10 | -7.16 | -7.25 | -6.84 | -7.91 | -7.47 |
+| S22 (dB, stretch) | at most -10 | -6.91 | -6.94 | -6.76 | -7.72 | -7.05 |
+
+Attempt 4 meets seven binding rows (RMS phase at the three corners, over the samples and at the kit's junctions, the range over the samples, and range, states and RMS phase at ff_highres) and no stretch row. Attempt 1 meets ten binding rows (range and S11 at the three corners, over the samples and at the kit's junctions, and six of the cross rows) and three stretch rows, so attempt 1 stays committed. With the drawn switches the optimiser no longer reaches the steps: every cell of attempt 4 spreads 0.22 to 0.67 dB over the five corners on the model, the small cells because their series arm is the pad switch, and the cells and the block are badly matched (S11 of -5.9 dB on the model, -7.2 dB extracted).
+
+### The model against the extracted cells
+
+The last pass of the run holds the model to each kept trial, which is the cell drawn, extracted with the kit's pocket diodes and simulated at tt, ss_hot and ff_cold from 1 to 3 GHz. The worst differences per cell and state follow.
+
+| cell | ref state (dB, deg) | att state (dB, deg) |
+|---|---|---|
+| step0p5db | 0.011, 0.08 | 0.055, 0.28 |
+| step1db | 0.011, 0.08 | 0.022, 0.28 |
+| step2db | 0.102, 2.30 | 0.353, 2.35 |
+| step4db | 0.051, 2.91 | 0.221, 4.55 |
+| step8db | 0.090, 2.55 | 0.782, 7.53 |
+
+The signed mean over the five cells is -0.141 dB (ff_cold, 3 GHz, att state) and -2.79 deg (ss_hot, 3 GHz, att state). The two small cells meet the 0.1 dB and 1 deg tolerance, and the other three miss it. Both means miss.
+
+The model joins the primitives correctly. On a cell built in SPICE from the extracted primitives themselves (drawn.cell_of_primitives), ngspice agrees with the model within 0.015 dB and 0.22 deg for attempt 4's step8db and within 0.005 dB and 0.03 deg for attempt 1's step4db, at all three corners. What the model leaves out is the cell's vss network. With every vss piece of attempt 4's extracted step8db joined into one node (metal and substrate alike), ngspice moves from -9.355 to -10.088 dB in the att state at tt and 3 GHz, against the model's -9.986 dB, and the phase difference falls from 6.7 deg to 0.1 deg. Joined like this, the cell lies within 0.18 dB and 1.0 deg of the model at every corner, state and frequency, where before it missed by up to 0.78 dB and 7.5 deg. The shunt arms return through the met1 tap bars and the substrate to the vss port in the left column, so in the drawn cell they carry ohms in series, and the cell attenuates up to 0.8 dB less than a cell with an ideal ground. For attempt 1's step4db without its pair the same joining removes 2.3 of the model's 3.1 deg at tt and 3 GHz.
+
 ## Extraction and run time
 
 | item | value |
@@ -117,3 +169,9 @@ The reference loss is the common limit of all three attempts. The drawn switches
 | junction bench, one corner on one core (commit 7e39b15) | 39 s at tt, 156 s at ff_cold, where ngspice steps gmin in 16 of the 32 states |
 | cross-corner bench, both corners on one core (commit 7e39b15) | 13 s at ss_lowres, 31 s at ff_highres; `signoff run` runs it once, since its rows are judged at tt alone |
 | checks of one `signoff run` on 6 cores (commit 1cf3587, with both benches) | drc 42 s, pex 22 s, lvs 11 s, spec 322 s; 5 min 24 s in all |
+| `simstep characterise --drawn --kit sky130` (208 primitives extracted, 1,045 ngspice runs) | 210 s on six workers |
+| `simstep size --step 8` before this revision (schematic model, three corners, ngspice pass, commit 0b65159) | 189 s on one core |
+| `simstep size --step 8` on the drawn table at five corners | 458 s on one core, 142 s on five cores |
+| `simstep size --all` before this revision (commit 0b65159) | 704 s on one core |
+| `simstep size --all --extracted` on the drawn table, attempt 4 | 1,231 s on five cores (form study about 8 minutes, extracted pass 13) |
+| one trial of the extracted pass (draw, extract, five corners in parallel), attempt 4 | 8 s for the small cells to 85 s for step8db, whose slowest corner runs for about a minute in ngspice |
