@@ -27,7 +27,7 @@ make test   # creates the environment and runs the tests
 
 Other targets: `make build KIT=sky130`, `make views KIT=sky130` (copies the built schematics into views/ for a commit), `make signoff`, `make attempt DESIGN=FILE` and `make clean`.
 
-On a clean clone at commit 554bf54 with an empty HOME, pinned to two cores (`taskset -c 0,1`), `.ci/run` took 1,263 s: 539 s for `make test` (1,433 tests) and 724 s for `make signoff`, of which the benches took 710 s. At commit ea9ba6c `make` took 82 s on the same two cores.
+On a clean clone at commit 1ec321b with an empty HOME, pinned to two cores (`taskset -c 0,1`), `.ci/run` took 967 s: 456 s for `make test` (1,671 tests and one listed strict xfail) and 511 s for `make signoff`. At commit ea9ba6c `make` took 82 s on the same two cores.
 
 ## Tools
 
