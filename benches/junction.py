@@ -9,27 +9,16 @@ CELL = "att5"
 GROUND = "vss"
 
 
-def nodesets(pairs, netlist, vdd):
-    """Deep n-wells at the supply and p-wells at ground: without the hint ngspice may settle the diodes forward."""
-    values = {}
-    for body, well in pairs.values():
-        values[body], values[well] = 0, vdd
-    return [f".nodeset v(xdut.{node})={values[netlist.net(node)]}" for node in sorted(netlist.parent)
-            if netlist.net(node) in values]
-
-
 def run(table, gds, folder, netlist_path, header_path, vdd):
     sky130 = kit.load("sky130")
     drawn = pockets.read(table)
     pockets.check(drawn, gds, CELL, sky130)
-    junctions = [wells.Junction(pocket.body, pocket.pwell_area, pocket.pwell_perimeter, pocket.outer_area,
-                                pocket.outer_perimeter) for pocket in drawn]
     try:
         text = Path(netlist_path).read_text()
     except OSError as error:
         raise acbench.BenchError(f"{netlist_path}: {error.strerror}") from None
-    mos = {sky130["devices"]["switch"], sky130["devices"]["gate_capacitor"]}
-    rewritten, removed, pairs, netlist = wells.rewrite(text, CELL, junctions, GROUND, mos)
+    rewritten, removed, pairs, netlist = wells.rewrite(text, CELL, wells.from_pockets(drawn), GROUND,
+                                                       wells.kit_models(sky130))
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -40,7 +29,7 @@ def run(table, gds, folder, netlist_path, header_path, vdd):
               f"{item.junction_outer * 1e15:.3f} fF of these were the drawn junctions", file=sys.stderr)
     deck = acbench.deck(f"att5 at the kit's pocket junctions, {len(removed)} pockets",
                         [f".include {header_path}"], folder / "att5_junctions.spice",
-                        nodesets(pairs, netlist, vdd))
+                        wells.nodesets(pairs, netlist, vdd, ["xdut"]))
     return acbench.measure(deck, folder)
 
 

@@ -71,7 +71,7 @@ Each row below is one finding of the design review of the architecture, worked a
      - The tool sizes on schematic switches. It predicted a reference loss of 2.16 dB (tt) and 2.85 dB (ss_hot) at 3 GHz, and the extracted block lost 4.18 and 4.86 dB, because the drawn switch has about 1,220 ohm um and 0.52 fF/um against 756 ohm um and 0.35 fF/um on its schematic line.
      - serious
      - Drawn primitives (extracted, with the kit's junctions) in the sizing model, a second stated tolerance against the extracted cells, and the block's reference loss in the optimiser's cost.
-     - `simstep characterise --drawn` extracts every switch and pair size and every array shape with the kit's pocket diodes and measures them at five corners (simstep/kits/sky130_drawn.csv); the model, the form study and the optimiser size on it, with each cell's loss at ss_hot and 3 GHz in the cost. tests/test_drawn_cell.py holds the model to ngspice on cells built from the extracted primitives (within 0.01 dB and 0.1 deg) and shows a bypass switch one finger narrower told apart; tests/test_primitives.py and tests/test_drawn.py cover the table, its interpolation and a held-out array. Attempt 4, sized on it, still loses 4.86 dB at tt and 5.33 dB at ss_hot: the model holds the small cells to 0.06 dB and 0.3 deg of their extraction, but misses the others by up to 0.78 dB and 7.5 deg because it leaves out the cells' vss network (doc/att5_sky130.md), so the ref_il rows still miss.
+     - `simstep characterise --drawn` extracts every switch and pair size and every array shape with the kit's pocket diodes and measures them at five corners (simstep/kits/sky130_drawn.csv); the model, the form study and the optimiser size on it, with each cell's loss at ss_hot and 3 GHz in the cost. tests/test_drawn_cell.py holds the model to ngspice on cells built from the extracted primitives (within 0.01 dB and 0.1 deg) and shows a bypass switch one finger narrower told apart; tests/test_primitives.py and tests/test_drawn.py cover the table, its interpolation and a held-out array. Attempt 4, sized on it, still loses 4.86 dB at tt and 5.33 dB at ss_hot: the model holds the small cells to 0.06 dB and 0.3 deg of their extraction, but misses the others by up to 0.78 dB and 7.5 deg. On step8db, joining the extracted cell's vss pieces into one node brings it within 0.18 dB and 1.0 deg of the model, so there the cell's vss network is what the model leaves out (doc/att5_sky130.md). The ref_il rows still miss.
    * - 13
      - The switched shunt in the 0.5 and 1 dB cells moves with the poly at ss_hot and ff_cold, and the 1 dB cell spreads 0.43 to 0.61 dB on drawn figures (estimate from a lumped two-port).
      - serious

@@ -170,7 +170,7 @@ def size(arguments):
         for name in sized.design["cell"]:
             results[name] = extracted.recentre_extracted(kit, sized.design, name, folder / "extracted" / name)
             sized.design["cell"][name] = results[name].cell
-        predict = extracted.predictor(kit, sized.design["bias"], folder)
+        predict = extracted.predictor(kit, sized.design["bias"], sized.table)
         extracted.repredict(sized, results, predict)
         sized.spice = extracted.simulated_figures(results, sized.frequencies)
         agreement = extracted.agree(predict, results)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simstep import characterisation, spice, wells
+from simstep import characterisation, spice
 from simstep.characterise import line_fit
 from simstep import kit as kits
 from simstep.kit import ROOT
@@ -69,7 +69,7 @@ def extract(kit, kind, size, folder, timeout=EXTRACT_TIMEOUT):
     views = folder / "views"
     views.mkdir(parents=True, exist_ok=True)
     (folder / "signoff").mkdir(exist_ok=True)
-    table = folder / f"{name}.pockets.csv"
+    table = extracted.pocket_table(folder, name)
     drawn = primitive.write(kit, kind, size, views / f"{name}.gds", table, f"# Written by {command(kit)}")
     (views / f"{name}.spice").write_text(primitive.schematic(kit, kind, size))
     (folder / extracted.PROJECT).write_text(extracted.project(kit, name, primitive.PORTS[kind]))
@@ -80,13 +80,10 @@ def extract(kit, kind, size, folder, timeout=EXTRACT_TIMEOUT):
     text = path.read_text()
     if not drawn:
         return tied(text)
-    pockets.check(pockets.read(table), views / f"{name}.gds", name, kit)
-    mos = {kit["devices"]["switch"], kit["devices"]["gate_capacitor"]}
     try:
-        rewritten, *_ = wells.rewrite(text, name, wells.from_pockets(drawn), "vss", mos)
-    except wells.WellError as error:
-        raise DrawnError(f"{name}: {error}") from None
-    return rewritten
+        return extracted.junctions(kit, folder, name, text)[0]
+    except extracted.ExtractionError as error:
+        raise DrawnError(str(error)) from None
 
 
 def tied(text):
@@ -343,10 +340,11 @@ def main(argv=None):
         print(f"characterise --drawn: {error}", file=sys.stderr)
         return 1
     print("\n".join(f"held out: {line}" for line in report))
-    print(f"wrote {table_path(kit).relative_to(ROOT)} in {time.monotonic() - start:.1f} s on {arguments.workers} workers")
+    print(f"wrote {table_path(kit).relative_to(ROOT)} in {time.monotonic() - start:.1f} s "
+          f"on {arguments.workers} workers")
     if not good:
-        print(f"characterise --drawn: a held-out size misses the interpolated table by more than {INTERPOLATION_DB} dB "
-              f"or {INTERPOLATION_DEG} deg", file=sys.stderr)
+        print(f"characterise --drawn: a held-out size or frequency misses the interpolated table by more than "
+              f"{INTERPOLATION_DB} dB or {INTERPOLATION_DEG} deg", file=sys.stderr)
         return 1
     return 0
 

@@ -246,3 +246,19 @@ def from_pockets(drawn):
     """Junctions of the tiler's pocket table rows."""
     return [Junction(pocket.body, pocket.pwell_area, pocket.pwell_perimeter, pocket.outer_area, pocket.outer_perimeter)
             for pocket in drawn]
+
+
+def kit_models(kit):
+    """The kit's MOS models that a rewrite takes as devices, whose fourth node is a body."""
+    return {kit["devices"]["switch"], kit["devices"]["gate_capacitor"]}
+
+
+def nodesets(pairs, netlist, vdd, instances):
+    """Deep n-wells at the supply and p-wells at ground in each instance of the cell: without the hint ngspice may
+    settle the diodes forward. Ports are left out, since inside an instance they have no node of their own."""
+    values = {}
+    for body, well in pairs.values():
+        values[body], values[well] = 0, vdd
+    ports = set(netlist.ports)
+    return [f".nodeset v({instance}.{node})={values[netlist.net(node)]}" for instance in instances
+            for node in sorted(netlist.parent) if node not in ports and netlist.net(node) in values]

@@ -249,7 +249,7 @@ def exact_agreement(predict, results):
                                                           (True, False, 3)])
 def test_extracted_targets(reached, phase_reached, code, monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(extracted, "recentre_extracted", extracted_result(reached, phase_reached))
-    monkeypatch.setattr(extracted, "predictor", lambda kit, bias, folder: None)
+    monkeypatch.setattr(extracted, "predictor", lambda kit, bias, table: None)
     monkeypatch.setattr(extracted, "repredict", lambda sized, results, predict: None)
     monkeypatch.setattr(extracted, "simulated_figures", extracted_figures)
     monkeypatch.setattr(extracted, "agree", exact_agreement)
@@ -334,7 +334,7 @@ def test_design_header_names_the_correction_option():
 
 def test_extracted_design_header_names_both_options(monkeypatch, tmp_path):
     monkeypatch.setattr(extracted, "recentre_extracted", extracted_result(True, None))
-    monkeypatch.setattr(extracted, "predictor", lambda kit, bias, folder: None)
+    monkeypatch.setattr(extracted, "predictor", lambda kit, bias, table: None)
     monkeypatch.setattr(extracted, "repredict", lambda sized, results, predict: None)
     monkeypatch.setattr(extracted, "simulated_figures", extracted_figures)
     monkeypatch.setattr(extracted, "agree", exact_agreement)

@@ -11,6 +11,8 @@ from simstep.sizing import model, primitives
 from simstep.sizing.primitives import STORED, DrawnError
 from simstep.sizing.twoport import abcd_to_y, y_to_abcd
 
+import test_primitives
+
 KIT = kits.load("sky130")
 TT = next(corner for corner in primitives.corners(KIT) if corner["name"] == "tt")
 FIVE = ["tt", "ss_hot", "ff_cold", "ss_lowres", "ff_highres"]
@@ -25,14 +27,7 @@ HELD = (7.0, 2, 3)          # um, series, parallel; an array the committed table
 
 
 def pi(l, frequencies=drawn.FREQUENCIES):
-    r = 150.0 + 350.0 * l
-    c_a, c_b = 2e-15 + 0.4e-15 * l, 1.5e-15 + 0.4e-15 * l
-    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
-    y = np.zeros((len(omega), 2, 2), dtype=complex)
-    y[:, 0, 1] = y[:, 1, 0] = -1 / r
-    y[:, 0, 0] = 1 / r + 1j * omega * c_a
-    y[:, 1, 1] = 1 / r + 1j * omega * c_b
-    return y
+    return test_primitives.pi(l, frequencies)
 
 
 def shifted(y, db_down, deg):

@@ -16,7 +16,7 @@ from simstep.kit import ROOT
 from simstep.layout import cell as tiler
 from simstep.layout import draw, pockets
 from simstep.sizing import design as designs
-from simstep.sizing import extracted
+from simstep.sizing import extracted, model
 
 KIT = kits.load("sky130")
 DESIGN = netlist.load_design(KIT)
@@ -321,7 +321,7 @@ def two_pockets(text=None):
 
 
 def test_nodesets_hold_the_wells_at_the_supply_and_the_bodies_at_ground_in_both_copies():
-    sets = extracted.nodesets(*two_pockets(), 1.62)
+    sets = wells.nodesets(*two_pockets(), 1.62, extracted.INSTANCES)
     for instance in ("xforward", "xreverse"):
         assert {line for line in sets if f"({instance}." in line} == (
             {f".nodeset v({instance}.{node})=0" for node in ("ba", "ba__p1", "bb", "bb__p1")}
@@ -334,7 +334,7 @@ def test_nodesets_leave_out_a_port_on_a_well():
     text = TWO_POCKETS.read_text().replace("R8 wellb wellb__n2 200", "R8 wellb wellb__n2 200\nR9 wellb vdd 1")
     pairs, parsed = two_pockets(text)
     assert parsed.net("vdd") == pairs["bb"][1]
-    sets = extracted.nodesets(pairs, parsed, 1.8)
+    sets = wells.nodesets(pairs, parsed, 1.8, extracted.INSTANCES)
     assert ".nodeset v(xforward.wellb)=1.8" in sets
     assert not any(".vdd)" in line for line in sets)
 
@@ -441,7 +441,8 @@ def sized_with(design):
     return SimpleNamespace(kit=KIT, design=design, bias=bias,
                            studies={name: {"reason": "kept", "results": {}} for name in design["cell"]},
                            prediction={name: {} for name in design["cell"]}, spice={},
-                           frequencies=(1e9, 2e9, 3e9), correction_from=designs.study.CORRECTION_FROM)
+                           frequencies=(1e9, 2e9, 3e9), correction_from=designs.study.CORRECTION_FROM,
+                           table="the drawn table")
 
 
 def result_of(name):
@@ -535,8 +536,8 @@ def size_all(monkeypatch, tmp_path, agreement):
         result.cell = dict(design["cell"][name], segment_l=5.435)
         return result
 
-    def predictor(kit, bias, folder):
-        calls.append(("predictor", folder))
+    def predictor(kit, bias, table):
+        calls.append(("predictor", table))
         return "the model"
 
     def simulated_figures(results, frequencies):
@@ -569,7 +570,7 @@ def test_size_all_extracted_writes_the_trials_and_errors(tmp_path, monkeypatch):
     assert read["extracted_error_mean"]["db"] == -0.0123
     names = sorted(design["cell"])
     assert calls == [tmp_path / "runs" / "extracted" / name for name in design["cell"]] + [
-        ("predictor", tmp_path / "runs"), ("repredict", "the model", names),
+        ("predictor", "the drawn table"), ("repredict", "the model", names),
         ("simulated", names, (1e9, 2e9, 3e9)), ("agree", "the model", names), ("report", "the extracted figures")]
 
 
@@ -584,7 +585,7 @@ def test_size_all_extracted_past_the_tolerance_exits_3_and_writes_the_design(tmp
 def test_prediction_follows_the_recentred_cell(tmp_path):
     design = copy.deepcopy(DESIGN)
     sized = sized_with(design)
-    predict = extracted.predictor(KIT, design["bias"], tmp_path)
+    predict = extracted.predictor(KIT, design["bias"], model.load_drawn(KIT))
     extracted.repredict(sized, {"step2db": None}, predict)
     before = sized.prediction["step2db"]["tt"]["step_db"][1]
     design["cell"]["step2db"]["segment_l"] = 5.435
@@ -599,6 +600,6 @@ def test_prediction_keeps_the_corners_it_was_made_at(tmp_path):
     design = copy.deepcopy(DESIGN)
     sized = sized_with(design)
     sized.prediction["step2db"] = {corner: {} for corner in FIVE}
-    extracted.repredict(sized, {"step2db": None}, extracted.predictor(KIT, design["bias"], tmp_path))
+    extracted.repredict(sized, {"step2db": None}, extracted.predictor(KIT, design["bias"], model.load_drawn(KIT)))
     assert list(sized.prediction["step2db"]) == list(FIVE)
     assert all(len(figures["step_db"]) == 3 for figures in sized.prediction["step2db"].values())

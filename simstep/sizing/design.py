@@ -32,6 +32,7 @@ class Sized:
     spice: dict = field(default_factory=dict)       # {cell: {corner: figures}} of the extracted cells, same frequencies
     block: dict = field(default_factory=dict)       # predicted worst-corner figures of the block in its order
     correction_from: float = study.CORRECTION_FROM  # dB, least step studied with the correction pair
+    table: dict = field(default=None, repr=False)   # the drawn table the cells were sized on
 
     @property
     def frequencies(self):
@@ -67,7 +68,7 @@ def size(kit, steps, band, folder=None, workers=None, correction_from=study.CORR
     design = {"kit": kit.name, "z0": Z0, "band": [float(band[0]), float(band[1])],
               "bias": {key: sized_bias[key] for key in BIAS_KEYS}, "cell": cells}
     sized = Sized(kit, tuple(band), design, {study.cell_name(step): entry for step, entry in studies.items()},
-                  sized_bias, correction_from=correction_from)
+                  sized_bias, correction_from=correction_from, table=table)
     for name, cell in cells.items():
         sized.prediction[name] = model.figures(model.predict(kit, table, cell, corners=corners,
                                                              frequencies=sized.frequencies, bias=design["bias"]))

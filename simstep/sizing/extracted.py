@@ -12,7 +12,7 @@ import numpy as np
 from simstep import characterise, netlist, spice, wells
 from simstep.layout import pockets
 from simstep.sizing import design as designs
-from simstep.sizing import verify
+from simstep.sizing import primitives, verify
 
 FREQUENCIES = (1e9, 1.5e9, 2e9, 2.5e9, 3e9)
 STATES = ("ref", "att")
@@ -214,23 +214,11 @@ def junctions(kit, folder, name, text):
     try:
         drawn = pockets.read(pocket_table(folder, name))
         pockets.check(drawn, folder / "views" / f"{name}.gds", name, kit)
-        mos = {kit["devices"]["switch"], kit["devices"]["gate_capacitor"]}
-        rewritten, _, pairs, parsed = wells.rewrite(text, name, wells.from_pockets(drawn), GROUND, mos)
+        rewritten, _, pairs, parsed = wells.rewrite(text, name, wells.from_pockets(drawn), GROUND,
+                                                    wells.kit_models(kit))
     except (pockets.PocketError, wells.WellError) as error:
         raise ExtractionError(f"{name}: {error}") from None
     return rewritten, pairs, parsed
-
-
-def nodesets(pairs, parsed, vdd):
-    """Deep n-wells at the supply and p-wells at ground in both copies of the cell, as in the junction bench.
-
-    Ports are left out: the deck drives them, and inside an instance they have no node of their own to hint."""
-    values = {}
-    for body, well in pairs.values():
-        values[body], values[well] = 0, vdd
-    ports = set(parsed.ports)
-    return [f".nodeset v({instance}.{node})={values[parsed.net(node)]}" for instance in INSTANCES
-            for node in sorted(parsed.parent) if node not in ports and parsed.net(node) in values]
 
 
 # AC AT EVERY CORNER
@@ -238,9 +226,9 @@ def nodesets(pairs, parsed, vdd):
 def corners_of(kit, names=None):
     """Corners by name from the locked and cross corners; without names every locked corner, then every cross
     corner."""
-    locked = {corner["name"]: corner for corner in kit.corners()}
     if names is None:
-        return list(locked.values()) + kit.cross_corners()
+        return primitives.corners(kit)
+    locked = {corner["name"]: corner for corner in kit.corners()}
     names = list(names)
     if not names:
         raise ExtractionError("no corner to simulate")
@@ -309,8 +297,9 @@ def measure(kit, design, name, folder, corners=None, frequencies=FREQUENCIES):
     folder = write_project(kit, design, name, folder)
     text, pairs, parsed = junctions(kit, folder, name, extract(folder, name))
     with ThreadPoolExecutor(max_workers=min(len(chosen), CORNER_WORKERS)) as pool:
-        runs = [pool.submit(simulate, kit, text, name, corner, frequencies, nodesets(pairs, parsed, corner["vdd"]),
-                            folder / "ac" / corner["name"]) for corner in chosen]
+        runs = [pool.submit(simulate, kit, text, name, corner, frequencies,
+                            wells.nodesets(pairs, parsed, corner["vdd"], INSTANCES), folder / "ac" / corner["name"])
+                for corner in chosen]
         simulated = {corner["name"]: run.result() for corner, run in zip(chosen, runs)}
     step, spread, phase = judge(simulated, (min(frequencies), max(frequencies)))
     cell = design["cell"][name]
@@ -429,12 +418,11 @@ class Agreement:
         return lines
 
 
-def predictor(kit, bias, folder):
-    """The model's prediction of a cell on the drawn primitives as predict(cell, corners, frequencies) -> {corner:
-    {state: Network}}; corners None means every corner of the table."""
+def predictor(kit, bias, table):
+    """The model's prediction of a cell on the drawn table (model.load_drawn) as predict(cell, corners, frequencies)
+    -> {corner: {state: Network}}; corners None means every corner of the table."""
     from simstep.sizing import model
 
-    table = model.load_drawn(kit)
     return lambda cell, corners, frequencies: model.predict(kit, table, cell, corners=corners,
                                                             frequencies=frequencies, bias=bias)
 

@@ -184,9 +184,9 @@ def _finite(word, where):
 
 
 # INTERPOLATION
-# Switches and pairs are measured at every finger count: between finger counts their admittances are not smooth
-# (linear and cubic interpolation missed held-out switches by up to 0.7 deg in S21), because Magic breaks each
-# pocket's wells into RC pieces of its own. A segment's series impedance and shunt admittance grow smoothly with
+# Switches and pairs are measured at every finger count, because their admittances are not smooth in finger count:
+# in a trial run, linear interpolation missed switches of 18 and 30 fingers by up to 0.65 deg in S21, and cubic
+# interpolation by more. A segment's series impedance and shunt admittance grow smoothly with
 # length, so it is split into those and interpolated in length. An array of each shape is measured at two lengths;
 # what its strings of bare segments leave out (straps, stacks, neighbouring strings) is interpolated between them.
 # Every figure is quadratic in frequency through the three stored points.

@@ -90,7 +90,7 @@ A miss of the second tolerance is listed under MISSED. The model joins the primi
 
 `simstep characterise --drawn --kit sky130` draws every primitive the optimiser may choose as the tiler draws it in a cell, each beside a substrate tap: the switch at every finger count (1 to 40 fingers of 10 um), the correction pair at every finger count (1 to 20 fingers of 5 um), 13 bare RF segments from the shortest allowed to 20 um, and every array shape (1 to 4 segments in series, 1 to 16 in parallel) at segment lengths of 6 and 16 um. It extracts each with `signoff extract` (parasitics rc, LVS included), puts the kit's pocket diodes in place of Magic's junction capacitors as the junction bench does, and ties the substrate under the poly to vss. ngspice then measures the terminal admittances at the five corners from 1 to 3 GHz, with the body, the well and the pair's gate on the kit's bias resistor of the fixed feed length (2.74 um) and the switch gate left for the design's R_gate. The table, simstep/kits/sky130_drawn.csv, is generated and says so; it keeps 1, 2 and 3 GHz.
 
-The measured accuracy chose the cover. Linear and cubic interpolation between finger counts missed held-out switches by up to 0.7 deg in S21, because Magic breaks each pocket's wells into RC pieces of its own, so every finger count is measured. Segments are interpolated in length, and an array of any length is its strings of bare segments plus the rest of the drawn array of that shape, interpolated between the two lengths. The command measures, and does not store, two segment lengths, five arrays of other lengths and every primitive at 1.5 and 2.5 GHz, and fails if the table misses any of them by more than 0.035 dB or 0.25 deg in S21 between 50 ohm ports.
+The measured accuracy chose the cover. In a trial run of an earlier, uncommitted state of the command, with switches every two to four fingers, switches of 18 and 30 fingers that were measured but not stored missed the table by up to 0.65 deg in S21 with linear interpolation in finger count, and by more with cubic or PCHIP interpolation of the same data. The admittances are not smooth in finger count (the cause was not found), so every finger count is measured. Segments are interpolated in length, and an array of any length is its strings of bare segments plus the rest of the drawn array of that shape, interpolated between the two lengths. The command measures, and does not store, two segment lengths, five arrays of other lengths and every primitive at 1.5 and 2.5 GHz, and fails if the table misses any of them by more than 0.035 dB or 0.25 deg in S21 between 50 ohm ports.
 
 ## Kit characterisation
 

@@ -156,7 +156,7 @@ The last pass of the run holds the model to each kept trial, which is the cell d
 
 The signed mean over the five cells is -0.141 dB (ff_cold, 3 GHz, att state) and -2.79 deg (ss_hot, 3 GHz, att state). The two small cells meet the 0.1 dB and 1 deg tolerance, and the other three miss it. Both means miss.
 
-The model joins the primitives correctly. On a cell built in SPICE from the extracted primitives themselves (drawn.cell_of_primitives), ngspice agrees with the model within 0.015 dB and 0.22 deg for attempt 4's step8db and within 0.005 dB and 0.03 deg for attempt 1's step4db, at all three corners. What the model leaves out is the cell's vss network. With every vss piece of attempt 4's extracted step8db joined into one node (metal and substrate alike), ngspice moves from -9.355 to -10.088 dB in the att state at tt and 3 GHz, against the model's -9.986 dB, and the phase difference falls from 6.7 deg to 0.1 deg. Joined like this, the cell lies within 0.18 dB and 1.0 deg of the model at every corner, state and frequency, where before it missed by up to 0.78 dB and 7.5 deg. The shunt arms return through the met1 tap bars and the substrate to the vss port in the left column, so in the drawn cell they carry ohms in series, and the cell attenuates up to 0.8 dB less than a cell with an ideal ground. For attempt 1's step4db without its pair the same joining removes 2.3 of the model's 3.1 deg at tt and 3 GHz.
+The model joins the primitives correctly. On a cell built in SPICE from the extracted primitives themselves (drawn.cell_of_primitives), ngspice agrees with the model within 0.015 dB and 0.22 deg for attempt 4's step8db and within 0.005 dB and 0.03 deg for attempt 1's step4db, at all three corners. What the model leaves out is the cell's vss network. With every vss piece of attempt 4's extracted step8db joined into one node (metal and substrate alike), ngspice moves from -9.355 to -10.088 dB in the att state at tt and 3 GHz, against the model's -9.986 dB, and the phase difference falls from 6.7 deg to 0.1 deg. Joined like this, the cell lies within 0.18 dB and 1.0 deg of the model at every corner, state and frequency, where before it missed by up to 0.78 dB and 7.5 deg. Joined so, the cell attenuates up to 0.9 dB more in the att state (ff_cold, 3 GHz). We read this as the shunt arms' return to the vss port in the left column, through the met1 tap bars and the substrate; the joining takes metal and substrate together, so which of the two carries the ohms was not separated. For attempt 1's step4db without its pair the same joining removes 2.3 of the model's 3.1 deg at tt and 3 GHz.
 
 ## Extraction and run time
 
