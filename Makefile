@@ -34,12 +34,18 @@ signoff: setup
 	$(MAKE) build KIT=sky130
 	signoff run signoff/att5_sky130.toml
 
-# A recorded design attempt, built beside the committed design and measured with the ac bench:
+# A recorded design attempt, built beside the committed design, checked in DRC and LVS and measured with the ac,
+# cell, junction, cross and ground benches:
 # make attempt DESIGN=designs/attempts/att5_sky130_attempt2.toml
+ATTEMPT_BENCHES := ac cell junction cross ground
+
 attempt: setup
 	@test -n "$(DESIGN)" || { echo "make attempt needs DESIGN=FILE" >&2; exit 2; }
 	$(BIN)/simstep build --kit $(KIT) --design $(DESIGN) --out $(ATTEMPT)
-	signoff sim signoff/att5_$(KIT).toml ac -D build=$(ATTEMPT) --out $(ATTEMPT)/signoff
+	signoff run signoff/att5_$(KIT).toml --only drc,lvs -D build=$(ATTEMPT) -D design=$(DESIGN) \
+		--out $(ATTEMPT)/signoff/layout
+	signoff sim signoff/att5_$(KIT).toml $(ATTEMPT_BENCHES) -D build=$(ATTEMPT) -D design=$(DESIGN) \
+		--out $(ATTEMPT)/signoff/benches
 
 clean:
 	rm -rf build

@@ -203,6 +203,10 @@ def run_folder(kit):
 
 def predict(arguments):
     """The tool's cascade of a design's cells at every sign-off corner, and with --spice ngspice on its schematic."""
+    if arguments.extracted:
+        if arguments.spice:
+            raise ValueError("--extracted holds the model to the extracted cells and takes no --spice")
+        return predict_extracted(arguments)
     kit = kits.load(arguments.kit)
     design = netlist.load_design(kit, arguments.design)
     from simstep.sizing import block, design as designs, model, optimise, order
@@ -241,6 +245,66 @@ def predict(arguments):
 
 def _cell(value):
     return f"{value:16d}" if isinstance(value, int) else f"{value:16.4f}"
+
+
+def predict_extracted(arguments):
+    """The model on the drawn primitives against ngspice on each cell of a design, drawn and extracted alone with the
+    kit's pocket diodes."""
+    kit = kits.load(arguments.kit)
+    design = netlist.load_design(kit, arguments.design)
+    from simstep.sizing import extracted
+
+    folder = (Path(arguments.folder) if arguments.folder else ROOT / "build" / "predict" / kit.name) / "extracted"
+    print(f"working files in {folder}")
+    start = time.monotonic()
+    agreement, _ = extracted.hold_design(kit, design, folder)
+    print(extracted_table(arguments.design or f"designs/att5_{kit.name}.toml", design, agreement))
+    print(f"measured in {time.monotonic() - start:.1f} s")
+
+    missed = agreement.misses()
+    if missed:
+        print(f"MISSED ({len(missed)}):", *missed, sep="\n  ")
+        return MISSED
+    return 0
+
+
+def extracted_table(path, design, agreement):
+    """Lines of the model against the extracted cells: each cell and state at its worst, the worst over the cells,
+    and the signed mean over the cells."""
+    from simstep.sizing import extracted
+
+    row = "  {:10s} {:5s} {:>7s}  {:8s} {:>3s}  {:>6s}  {:8s} {:>3s}  {:>8s} {:>4s}  {:>13s} {:>4s}{}"
+    limits = [str(value) for value in (extracted.GOAL_DB, extracted.GOAL_DEG, extracted.EXTRACTED_DB,
+                                       extracted.EXTRACTED_DEG)]
+    corners = ", ".join(extracted.MODEL_CORNERS[:-1]) + f" and {extracted.MODEL_CORNERS[-1]}"
+    points = ", ".join(f"{f / 1e9:g}" for f in extracted.band_points(design["band"]))
+    lines = [f"{path}, the model on the drawn primitives less ngspice on each cell extracted with the kit's pocket "
+             f"diodes, at {corners}, {points} GHz",
+             row.format("cell", "state", "dB", "corner", "GHz", "deg", "corner", "GHz", "goal dB", "deg",
+                        "tolerance dB", "deg", "")]
+    worst = {}
+    for name, states in agreement.cells.items():
+        for state, error in states.items():
+            db, deg = error["db"], error["deg"]
+            held = db[0] <= extracted.EXTRACTED_DB and deg[0] <= extracted.EXTRACTED_DEG
+            goal = db[0] <= extracted.GOAL_DB and deg[0] <= extracted.GOAL_DEG
+            lines.append(row.format(name, state, f"{db[0]:.3f}", db[1], f"{db[2] / 1e9:g}", f"{deg[0]:.2f}", deg[1],
+                                    f"{deg[2] / 1e9:g}", *limits,
+                                    "" if goal else "  past the goal" if held else "  MISSED"))
+
+            # The earlier cell and state keep a tie
+            for unit in ("db", "deg"):
+                if unit not in worst or error[unit][0] > worst[unit][0]:
+                    worst[unit] = (error[unit][0], name, state, *error[unit][1:])
+
+    said = [f"({name}, {state} state, {corner}, {frequency / 1e9:g} GHz)"
+            for _, name, state, corner, frequency in (worst["db"], worst["deg"])]
+    lines.append(f"  worst over the cells {worst['db'][0]:.3f} dB {said[0]} and {worst['deg'][0]:.2f} deg {said[1]}")
+    for unit, limit in (("dB", extracted.MEAN_DB), ("deg", extracted.MEAN_DEG)):
+        value, corner, frequency, state = agreement.mean[unit.lower()]
+        lines.append(f"  mean over the cells {value:+.4f} {unit} at {corner}, {frequency / 1e9:g} GHz, {state} state, "
+                     f"limit {limit} {unit} either way" + ("" if abs(value) <= limit else "  MISSED"))
+    return "\n".join(lines)
 
 
 # REPORT
@@ -341,10 +405,13 @@ def main(argv=None):
     command.set_defaults(action=characterise)
 
     command = commands.add_parser("predict", help="print the tool's block figures of a design, at every corner and "
-                                  "against ngspice on its schematic")
+                                  "against ngspice on its schematic, or hold the model to each extracted cell")
     command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--design", metavar="FILE", help="design to predict (default designs/att5_KIT.toml)")
     command.add_argument("--spice", nargs="+", metavar="CORNER", help="corners at which to run ngspice on the schematic")
+    command.add_argument("--extracted", action="store_true",
+                         help="instead, draw and extract each cell alone with the kit's pocket diodes and hold the "
+                         "model on the drawn primitives to ngspice on it at tt, ss_hot and ff_cold over the band")
     command.add_argument("--folder", help=argparse.SUPPRESS)
     command.set_defaults(action=predict)
 

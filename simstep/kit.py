@@ -80,10 +80,11 @@ class Kit:
 # FILE CONTENTS
 
 REQUIRED = ("name", "pdk", "limits", "models", "characterisation", "devices", "switch", "gate_capacitor", "rf_segment",
-            "bias_resistor", "layers", "isolation", "rules")
+            "bias_resistor", "layers", "isolation", "rules", "resistance")
 TABLES = ("devices", "switch", "gate_capacitor", "rf_segment", "bias_resistor", "layers", "isolation", "rules",
           "rules.resistor", "rules.contact", "rules.mos", "rules.metal", "rules.via", "rules.tiler",
-          "rules.metal.li", "rules.metal.met*", "rules.via.*")
+          "rules.metal.li", "rules.metal.met*", "rules.via.*", "resistance", "resistance.sheet", "resistance.via",
+          "resistance.height")
 KEYS = {
     "devices": ("switch", "rf_resistor", "bias_resistor", "gate_capacitor"),
     "switch": ("l", "finger_w", "bias"),
@@ -91,12 +92,13 @@ KEYS = {
     "rf_segment": ("w", "min_l", "max_head_share"),
     "bias_resistor": ("w", "min_l"),
     "rules": ("resistor", "contact", "mos", "metal", "via", "tiler"),
+    "resistance": ("sheet", "via", "height"),
 }
 NAMES = ("name", "pdk", "limits", "models", "characterisation", "devices.*", "rules.via.*.below", "rules.via.*.above",
          "rules.tiler.strap_top")
 WHOLE = ("gate_capacitor.fingers", "rules.tiler.column_contacts")
 CHECKED = ("name", "pdk", "limits", "models", "characterisation", "devices", "layers", "switch", "gate_capacitor",
-           "rf_segment", "bias_resistor", "isolation", "rules")
+           "rf_segment", "bias_resistor", "isolation", "rules", "resistance")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("low", "high")
 CROSS_KEYS = ("name", "process", "vdd", "temp", "res", "cap")

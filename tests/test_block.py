@@ -74,6 +74,11 @@ def piece(region, point, dbu):
     return region.interacting(spot)
 
 
+def own(top, metal):
+    """The top cell's own shapes of one metal, merged, without the cells'."""
+    return db.Region(top.shapes(top.layout().layer(*KIT.layer(metal)))).merged()
+
+
 @pytest.fixture(scope="module", params=["all_pi", "committed"])
 def row(request):
     """(top, ports, design) of the all-pi stand-in and of the committed design."""
@@ -229,13 +234,23 @@ def test_controls_reach_their_cells_on_met2(row):
             assert not (piece(met2, point, dbu) & piece(met2, top_point, dbu)).is_empty(), (name, port)
 
 
-def test_ground_reaches_every_cell_on_met1(row):
+def test_ground_reaches_every_cell_from_the_pin_joint(row):
+    """The block's vss pin stands on met4 in the middle of the band's one met2 square, cut from met1 to met4, and the
+    met1 under it reaches every cell's vss pin."""
     top, _, _ = row
     dbu = top.layout().dbu
-    met1 = draw.metal(top, KIT, "met1")
     (metal, point), = labels(top)["vss"]
-    assert metal == "met1"
+    assert metal == "met4"
+    joint = piece(own(top, "met2"), point, dbu)
+    box = joint.bbox().to_dtype(dbu)
+    assert joint.count() == 1
+    assert (box.width(), box.height()) == pytest.approx((tiler.VSS_BAND, tiler.VSS_BAND))
+    assert (box.center().x, box.center().y) == pytest.approx((point.x, point.y))
+    for via in ("via1", "via2", "via3"):
+        assert not (own(top, via) & joint).is_empty(), via
+    met1 = draw.metal(top, KIT, "met1")
     ground = piece(met1, point, dbu)
+    assert not ground.is_empty()
     for name, found in placed_labels(top):
         (metal, cell_point), = found["vss"]
         assert metal == "met1"
@@ -255,20 +270,40 @@ def test_supply_reaches_every_cell_through_via2(row):
         assert not (supply & via2 & piece(met2, cell_point, dbu)).is_empty(), name
 
 
-def test_ground_band_meets_the_cells_only_on_met1(row):
-    """The band's own met2 to met4 keep the wide-metal spacing from every cell. Stubs and the supply band start at
-    the block's lower edge and RF joints reach above every cell's lower edge, so both are left out."""
+def test_ground_band_meets_the_cells_only_in_their_bottom_bars(row):
+    """The band's met1, met3 and met4 rise into every cell's bottom bar and no further, on metal the cell already
+    has there, so they add no edge inside a cell; its met2, the pin joint, stops at the cells' lower edges and keeps
+    the wide-metal spacing from every stub. Stubs and the supply band start at the block's lower edge and RF joints
+    above every cell's lower edge, so the band is the top cell's metal that starts between the two."""
     top, _, _ = row
     dbu = top.layout().dbu
-    highest = max(instance.dbbox().bottom for instance in top.each_inst())
-    for metal in ("met2", "met3", "met4"):
-        clear = KIT["rules"]["metal"][metal]["wide_space"]
-        own = db.Region([shape.polygon for shape in top.shapes(top.layout().layer(*KIT.layer(metal))).each()
-                         if shape.dbbox().bottom > 0 and shape.dbbox().top <= highest + 1e-6])
-        assert not own.is_empty(), metal
+    lowest = min(instance.dbbox().bottom for instance in top.each_inst())
+    bar = KIT["rules"]["tiler"]["tap_bar"]
+
+    def band(metal):
+        return db.Region([shape.polygon for shape in top.shapes(top.layout().layer(*KIT.layer(metal))).each()
+                          if 0 < shape.dbbox().bottom < lowest]).merged()
+
+    for metal in ("met1", "met3", "met4"):
+        ours = band(metal)
         for instance in top.each_inst():
-            near = db.Region(instance.dbbox().enlarged(clear - 0.001, clear - 0.001).to_itype(dbu))
-            assert (own & near).is_empty(), (metal, instance.cell.name)
+            outline = instance.dbbox()
+            inside = ours & db.Region(outline.to_itype(dbu))
+            bottom_bar = db.Region(db.DBox(outline.left, outline.bottom, outline.right,
+                                           outline.bottom + bar).to_itype(dbu))
+            cell = db.Region(instance.cell.begin_shapes_rec(top.layout().layer(*KIT.layer(metal))))
+            assert not inside.is_empty(), (metal, instance.cell.name)
+            assert (inside - bottom_bar).is_empty(), (metal, instance.cell.name)
+            assert (inside - cell.transformed(instance.trans)).is_empty(), (metal, instance.cell.name)
+
+    ours = band("met2")
+    clear = KIT["rules"]["metal"]["met2"]["wide_space"]
+    stubs = db.Region([shape.polygon for shape in top.shapes(top.layout().layer(*KIT.layer("met2"))).each()
+                       if shape.dbbox().bottom == 0])
+    assert not ours.is_empty()
+    assert (ours.sized(round((clear - 0.001) / dbu)) & stubs).is_empty()
+    for instance in top.each_inst():
+        assert (ours & db.Region(instance.dbbox().to_itype(dbu))).is_empty(), instance.cell.name
 
 
 # RF PATH

@@ -444,3 +444,66 @@ def test_the_largest_and_least_devices_of_the_table_are_taken(table, key, value)
 def test_a_sweep_of_fewer_than_two_frequencies_is_refused(frequencies):
     with pytest.raises(DrawnError, match="at least two frequencies"):
         drawn.deck(KIT, "segment", 10.0, ".subckt segment_10 a b vss\n.ends segment_10\n", TT, 2.74, frequencies)
+
+
+# GROUND RETURN IN THE MODEL
+
+def _shunt_arm_with_return(table, cell, corner, state, frequencies, way):
+    """The cell with its Ssh1 arm's foot returned through `way`, by a second route: the switch's two-port cascaded with
+    the return's series impedance before it is joined at the cell's nodes, in place of a node of its own."""
+    kit, entry = KIT, table["corner"][corner]["drawn"]
+    form = model.check_cell(kit, table, cell)
+    ohm = model.feeds(kit, table, corner, BIAS)
+    parts = model.drawn_parts(kit, entry, cell, form, state == "att", frequencies, ohm, BIAS)
+    omega = 2 * np.pi * np.asarray(frequencies)
+    moved = []
+    for switch, (a, b, part) in zip(list(form.switches) + [None] * len(parts), parts):
+        if switch is not None and switch.name == "Ssh1":
+            part = model.cascade(part, model.series(way.ohm + 1j * omega * way.henry))
+        moved.append((a, b, part))
+    return model._joined(moved, frequencies)
+
+
+def test_a_carried_return_is_the_arm_in_series_with_it(table):
+    from simstep.layout import returns
+
+    way = returns.Return("Ssh1", 1.0, 100e-12, 100.0)
+    ideal = returns.Return("Ssh2", 0.0, 0.0, 0.0)
+    frequencies = [1e9, 3e9]
+    for state in model.STATES:
+        carried = model.cell_twoport(KIT, table, PI, "tt", state, frequencies, BIAS, {"Ssh1": way, "Ssh2": ideal})
+        second = _shunt_arm_with_return(table, PI, "tt", state, frequencies, way)
+        assert np.allclose(carried.s, second.s, rtol=0, atol=1e-12)
+
+
+def test_a_resistive_return_shortens_the_step(table):
+    from simstep.layout import returns
+
+    frequencies = [1e9, 3e9]
+    none = {"Ssh1": returns.Return("Ssh1", 0.0, 0.0, 0.0), "Ssh2": returns.Return("Ssh2", 0.0, 0.0, 0.0)}
+    one = dict(none, Ssh1=returns.Return("Ssh1", 1.0, 0.0, 0.0))
+    ideal = model.figures(model.predict(KIT, table, PI, corners=["tt"], frequencies=frequencies, bias=BIAS,
+                                        ground=False))["tt"]
+    zero = model.figures(model.predict(KIT, table, PI, corners=["tt"], frequencies=frequencies, bias=BIAS,
+                                       ground=none))["tt"]
+    ohm = model.figures(model.predict(KIT, table, PI, corners=["tt"], frequencies=frequencies, bias=BIAS,
+                                      ground=one))["tt"]
+    assert zero["step_db"] == pytest.approx(ideal["step_db"], abs=1e-12)
+    assert all(0.005 < a - b < 0.05 for a, b in zip(ideal["step_db"], ohm["step_db"]))
+
+
+def test_a_return_for_a_foot_the_cell_lacks_is_refused(table):
+    from simstep.layout import returns
+
+    ground = {"Ssh1": returns.Return("Ssh1", 0.5, 0.0, 0.0), "Rp1": returns.Return("Rp1", 0.5, 0.0, 0.0)}
+    with pytest.raises(model.ModelError, match="ground return is drawn for Rp1, Ssh1"):
+        model.predict(KIT, table, PI, corners=["tt"], bias=BIAS, ground=ground)
+
+
+def test_the_model_draws_the_cells_return_by_default(table):
+    drawn_ground = model.returns_of(KIT, PI, BIAS)
+    assert set(drawn_ground) == {"Ssh1", "Ssh2"}
+    assert drawn_ground["Ssh1"].ohm > drawn_ground["Ssh2"].ohm > 0
+    found = model.predict(KIT, table, PI, corners=["tt"], bias=BIAS)["tt"]["att"].s
+    given = model.predict(KIT, table, PI, corners=["tt"], bias=BIAS, ground=drawn_ground)["tt"]["att"].s
+    assert np.array_equal(found, given)

@@ -26,7 +26,7 @@ def test_the_model_matches_ngspice_on_a_cell_of_extracted_primitives(name, table
     simulated = verify.networks(spice.run(verify.two_port_deck(KIT, text, f"{name}_primitives", corner, FREQUENCIES),
                                           tmp_path / "ac"), FREQUENCIES)
     predicted = model.predict(KIT, table, DESIGN["cell"][name], corners=["ss_hot"], frequencies=FREQUENCIES,
-                              bias=DESIGN["bias"])["ss_hot"]
+                              bias=DESIGN["bias"], ground=False)["ss_hot"]
     for state in ("ref", "att"):
         db, deg = verify.errors(predicted[state], simulated[state])
         assert db <= LIMIT_DB and deg <= LIMIT_DEG, (state, db, deg)
@@ -41,6 +41,6 @@ def test_a_wrong_primitive_is_told_apart(table, tmp_path):
     simulated = verify.networks(spice.run(verify.two_port_deck(KIT, text, "step8db_primitives", corner, FREQUENCIES),
                                           tmp_path / "ac"), FREQUENCIES)
     predicted = model.predict(KIT, table, DESIGN["cell"]["step8db"], corners=["ss_hot"], frequencies=FREQUENCIES,
-                              bias=DESIGN["bias"])["ss_hot"]
+                              bias=DESIGN["bias"], ground=False)["ss_hot"]
     worst = max(verify.errors(predicted[state], simulated[state])[0] for state in ("ref", "att"))
     assert worst > 2 * LIMIT_DB

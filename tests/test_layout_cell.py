@@ -210,15 +210,23 @@ def test_rf_nets_run_on_met4_and_met5_with_via4(name):
 # BIAS LINKS
 
 def _rails_reached(top):
-    """For each piece of met3, the rails of the left column on which it lands through via2."""
+    """For each piece of met3, the rails of the left column on which it lands through via2; the spine, vss, counts
+    as rail 0."""
     dbu = top.layout().dbu
-    pitch = KIT["rules"]["tiler"]["rail"][1]
-    column = pitch * len(tiler.RAILS)
+    centres, column = tiler.column(KIT)
+    half = KIT["rules"]["tiler"]["rail"][1] / 2
+    spine = KIT["rules"]["tiler"]["spine"]
+
+    def rail_of(x):
+        if x < spine:
+            return 0
+        return next((k for k, net in enumerate(tiler.RAILS) if k and abs(x - centres[net]) < half), None)
+
     via2 = region(top, "via2")
     reached = []
     for piece in region(top, "met3").each():
-        centres = [cut.bbox().center().x * dbu for cut in (via2 & db.Region(piece)).each()]
-        reached.append({int(x // pitch) for x in centres if x < column})
+        xs = [cut.bbox().center().x * dbu for cut in (via2 & db.Region(piece)).each()]
+        reached.append({rail_of(x) for x in xs if x < column} - {None})
     return reached
 
 

@@ -5,6 +5,7 @@ import pytest
 
 from simstep import cli, netlist
 from simstep import kit as kits
+from simstep.layout import block
 from simstep.layout import cell as tiler
 from simstep.layout import draw, pockets
 from simstep.layout.pockets import COLUMNS, Pocket, PocketError
@@ -89,10 +90,18 @@ def test_the_bypass_pocket_of_step8db_worked_by_hand(build):
     cell = _instance(layout.cell("att5"), "step8db", db.DTrans.R0)
     switch = _instance(cell.cell, "switch_w120_nf12", db.DTrans.R90)
 
-    # Sb of step8db (w = 120 um, nf = 12) is switch_w120_nf12 turned R90 at (18.44, 85.255) in step8db, which
-    # stands at (0, 6.4) in att5
-    assert cell.dcplx_trans == db.DCplxTrans(db.DTrans(db.DVector(0, 6.4)))
-    assert switch.dcplx_trans == db.DCplxTrans(db.DTrans(db.DTrans.R90, db.DVector(18.44, 85.255)))
+    # Sb of step8db (w = 120 um, nf = 12) is switch_w120_nf12 turned R90 at (23.94, 85.255) in step8db, which
+    # stands at (0, 10.4) in att5
+    # x: 15.24 um right of the left column, which is the 6 um spine, the 0.3 um gap and three rails at 0.8 um pitch,
+    #   8.7 um
+    # y: step8db rises most, so its lower edge is the ground band's top: the 2 um supply band, met3's wide spacing
+    #   0.4 um and the 8 um ground band, 10.4 um
+    assert (KIT["rules"]["tiler"]["spine"], KIT["rules"]["tiler"]["spine_gap"], KIT["rules"]["tiler"]["rail"][1],
+            KIT["rules"]["metal"]["met3"]["wide_space"]) == (6.0, 0.3, 0.8, 0.4)
+    assert tiler.column(KIT)[1] == pytest.approx(8.7, abs=1e-9)
+    assert (block.VDD_BAND, block.VSS_BAND) == (2.0, 8.0)
+    assert cell.dcplx_trans == db.DCplxTrans(db.DTrans(db.DVector(0, 10.4)))
+    assert switch.dcplx_trans == db.DCplxTrans(db.DTrans(db.DTrans.R90, db.DVector(23.94, 85.255)))
 
     # its p-tap ring's outer edge in the switch cell: (-1.01, -1.025) to (6.12, 10.68)
     taps = db.Region(switch.cell.begin_shapes_rec(layout.layer(*KIT.layer("tap")))).merged()
@@ -107,11 +116,11 @@ def test_the_bypass_pocket_of_step8db_worked_by_hand(build):
     # ring's outer edge: the deep n-well grown by ring_outside 0.4, 10.25 by 14.825 um, area 151.95625 um2,
     #   perimeter 50.15 um
     # R90 takes (x, y) to (-y, x): the deep n-well spans x -11.84 to 2.185 and y -2.17 to 7.28, so in step8db
-    #   x 6.6 to 20.625 and y 83.085 to 92.535, and in att5 y 89.485 to 98.935
+    #   x 12.1 to 26.125 and y 83.085 to 92.535, and in att5 y 93.485 to 102.935
     assert (KIT["rules"]["mos"]["ptap_to_nwell"], KIT["isolation"]["dnwell_grow"],
             KIT["isolation"]["ring_outside"]) == (0.13, 1.03, 0.4)
     row = {row.body: row for row in table(build)}["xstep8db_bb"]
-    assert row.box == pytest.approx((6.6, 89.485, 20.625, 98.935), abs=1e-9)
+    assert row.box == pytest.approx((12.1, 93.485, 26.125, 102.935), abs=1e-9)
     assert row.figures() == pytest.approx((88.42135, 38.71, 132.53625, 151.95625, 50.15), abs=1e-9)
 
 

@@ -10,11 +10,11 @@ TOP = "att5"
 CONTROLS = ("c", "cb")
 SUPPLY = "vdd"
 GROUND = "vss"
-VSS_BAND = 4.0              # um, met1 to met4 ground band under the row
+VSS_BAND = 8.0              # um, met1, met3 and met4 ground band under the row
 VDD_BAND = 2.0              # um, met3 supply band under the ground band
-PIN = 1.0                   # um of a control stub labelled at the block's lower edge
-BAND_METALS = ("met1", "met2", "met3", "met4")
-PIECE = 1.0                 # um, least met2 piece kept in the ground band
+STUB_PIN = 1.0              # um of a control stub labelled at the block's lower edge
+BAND_METALS = ("met1", "met3", "met4")
+PIN = 1.0                   # um, side of the vss pin's label
 
 
 def _box_region(layout, box):
@@ -75,6 +75,7 @@ def draw_att5_and_pockets(layout, kit, design):
         for metal in ("met4", "met5"):
             draw.rect(top, kit, metal, joint)
 
+
     # CONTROL AND SUPPLY STUBS
     stubs = {}
     for name, *_ in stages:
@@ -83,38 +84,26 @@ def draw_att5_and_pockets(layout, kit, design):
             stubs[name, port] = draw.box(top, kit, "met2", box.left, 0, box.right, box.top)
 
     # GROUND BAND
+    # Each metal rises under every cell into its bottom bar across the cell's whole width, so that neighbouring risers
+    # and bars meet without a notch between them; a cell keeps every other metal a part spacing in from its edges.
+    # met4 stays as far in as the cells' bars keep it, clear of the RF joints. The band leaves out met2, through which
+    # the stubs rise, and is cut only at its pin: the cells' bars and spines carry every metal on to their own joints.
     band = db.DBox(0, ground_bottom, width, ground_top)
-    ground = _box_region(layout, band)
-
-    # a riser under each raised cell, inset so that it keeps clear of the RF trunk a neighbour may run on its edge
-    inset = max(metals[metal]["wide_space"] for metal in draw.METALS[1:])
-    for name in outlines:
-        outline = outlines[name]
-        if outline.bottom > ground_top + 1e-9:
-            ground += _box_region(layout, db.DBox(outline.left + inset, ground_top, outline.right - inset,
-                                                  outline.bottom))
-    ground.merge()
-
-    # only met1 meets the cells, on their tap bars; the band's upper metals stop short of the cells, since a cell
-    # may end any of them at its lower edge and a merged band would leave notches or wide-metal spacings there
-    keepout = db.Region()
-    for stub in stubs.values():
-        keepout += _box_region(layout, stub.enlarged(metals["met2"]["wide_space"], 0))
-    layers = {"met1": ground}
-    for metal in BAND_METALS[1:]:
-        clear = metals[metal]["wide_space"]
-        cells_region = db.Region([box.enlarged(clear, clear).to_itype(layout.dbu) for box in outlines.values()])
-        region = ground - cells_region
-        if metal == "met2":
-            region -= keepout
-        layers[metal] = db.Region([polygon for polygon in region.merged().each()
-                                   if min(polygon.bbox().width(), polygon.bbox().height()) * layout.dbu >= PIECE])
-    for metal, region in layers.items():
+    bar = kit["rules"]["tiler"]["tap_bar"]
+    for metal in BAND_METALS:
+        inset = kit["rules"]["tiler"]["spine_met4"] if metal == "met4" else 0.0
+        region = _box_region(layout, band)
+        for outline in outlines.values():
+            region += _box_region(layout, db.DBox(outline.left + inset, ground_top, outline.right - inset,
+                                                  outline.bottom + bar))
+        region.merge()
         top.shapes(draw.layer(top, kit, metal)).insert(region)
-    for below, above in zip(BAND_METALS, BAND_METALS[1:]):
+    joint = pin_joint(band, list(stubs.values()), metals["met2"]["wide_space"], grid)
+    draw.rect(top, kit, "met2", joint)
+    for below, above in zip(("met1", "met2", "met3"), ("met2", "met3", "met4")):
         via, _ = draw.via_between(kit, below, above)
-        if not draw.fill(top, kit, via, layers[below] & layers[above]):
-            raise ValueError(f"the ground band holds no {via}; it is too low for the cuts")
+        if not draw.fill(top, kit, via, _box_region(layout, joint)):
+            raise ValueError(f"the ground band's pin joint holds no {via}")
 
     # SUPPLY BAND
     draw.box(top, kit, "met3", 0, 0, width, VDD_BAND)
@@ -127,15 +116,35 @@ def draw_att5_and_pockets(layout, kit, design):
     ports = {
         "rfin": draw.label(top, kit, "met5", placed[first]["rfin"], "rfin"),
         "rfout": draw.label(top, kit, "met5", placed[last]["rfout"], "rfout"),
-        GROUND: draw.label(top, kit, "met1", db.DBox(0, band.bottom, VSS_BAND, band.top), GROUND),
+        GROUND: draw.label(top, kit, "met4", pin_box(joint), GROUND),
         SUPPLY: draw.label(top, kit, "met3", db.DBox(0, 0, VDD_BAND, VDD_BAND), SUPPLY),
     }
     for name, bit, *_ in stages:
         for port, suffix in zip(CONTROLS, ("", "b")):
             stub = stubs[name, port]
             net = f"c{bit}{suffix}"
-            ports[net] = draw.label(top, kit, "met2", db.DBox(stub.left, 0, stub.right, PIN), net)
+            ports[net] = draw.label(top, kit, "met2", db.DBox(stub.left, 0, stub.right, STUB_PIN), net)
     return top, ports, found
+
+
+def pin_joint(band, stubs, clear, grid):
+    """A square of the band's height, cut from met1 to met4, as near the middle of the band as the stubs leave room
+    for its met2: the block's vss pin stands in it, so that the farthest cell's return runs about half the band."""
+    side = band.height()
+    middle = draw.snap(band.center().x, grid)
+    for offset in sorted((k * 0.5 for k in range(-int(band.width()), int(band.width()) + 1)), key=abs):
+        joint = db.DBox(middle + offset - side / 2, band.bottom, middle + offset + side / 2, band.top)
+        if joint.left >= 0 and joint.right <= band.right and not any(
+                joint.enlarged(clear, 0).overlaps(stub) for stub in stubs):
+            return joint
+    raise ValueError("no room in the ground band for the pin's joint between the stubs")
+
+
+def pin_box(joint):
+    """The block's vss pin: a small square in the middle of its joint, so that the port lands on metal joined on every
+    layer whatever point of the label Magic takes."""
+    middle = joint.center()
+    return db.DBox(middle.x - PIN / 2, middle.y - PIN / 2, middle.x + PIN / 2, middle.y + PIN / 2)
 
 
 def area_um2(top):

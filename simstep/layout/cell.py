@@ -7,7 +7,8 @@ from simstep import netlist
 from simstep.layout import draw, mos, pockets, resistor
 
 PORTS = ("rfin", "rfout", "c", "cb", "vdd", "vss")
-RAILS = ("vss", "vdd", "c", "cb")      # left column, from the edge inward
+RAILS = ("vss", "vdd", "c", "cb")      # left column, from the edge inward; vss is the spine
+PIN = 1.0                   # um, side of the vss pin's label
 
 
 # NETLIST
@@ -137,6 +138,24 @@ def draw_cell(layout, kit, design, name, correction=True):
 
 def draw_cell_and_pockets(layout, kit, design, name, correction=True):
     """draw_cell, with the isolated pockets drawn as a third item, in the cell's coordinates."""
+    drawn = draw_cell_with_ground(layout, kit, design, name, correction)
+    return drawn.cell, drawn.ports, drawn.pockets
+
+
+def column(kit):
+    """({rail: x of its centre}, width) of the left column: the vss spine at the edge, then the vdd, c and cb
+    rails."""
+    tiler = kit["rules"]["tiler"]
+    pitch = tiler["rail"][1]
+    first = tiler["spine"] + tiler["spine_gap"]
+    centres = {RAILS[0]: tiler["spine"] / 2}
+    centres.update({net: round(first + (k + 0.5) * pitch, 6) for k, net in enumerate(RAILS[1:])})
+    return centres, round(first + pitch * (len(RAILS) - 1), 6)
+
+
+def draw_cell_with_ground(layout, kit, design, name, correction=True):
+    """The cell, its ports, its pockets, and its ground as drawn: the vss pin and, for each shunt arm, the metal of
+    its foot (a shunt switch's source bus or an array's grounded strap), in the cell's coordinates."""
     try:
         cell = design["cell"][name]
     except KeyError:
@@ -156,8 +175,9 @@ def draw_cell_and_pockets(layout, kit, design, name, correction=True):
         pitch=tiler["bias_pitch"], landing=tiler["landing"], rail_width=tiler["rail"][0],
         rail_pitch=tiler["rail"][1], rf_space=metals["met5"]["space"], track_space=metals["met3"]["space"],
         bias_marker="urpm", switches={switch.name: switch for switch in form.switches}, form=cell["form"],
-        column=tiler["rail"][1] * len(RAILS),
+        feet={},
     )
+    plan.rail_x, plan.column = column(kit)
 
     # PARTS
     plan.parts = {switch.name: mos.switch(layout, kit, found[switch.name]["params"]["w"],
@@ -184,7 +204,12 @@ def draw_cell_and_pockets(layout, kit, design, name, correction=True):
     pockets.tally(floor.top, kit, floor.pockets)
     ports = _ports(plan)
     floor.finish()
-    return floor.top, ports, floor.pockets
+    expected = {switch.name for switch in form.switches if switch.s == "vss"}
+    expected |= {prefix for prefix, _, end, _ in form.arrays if end == "vss"}
+    if set(plan.feet) != expected:
+        raise ValueError(f"the {form.title} floorplan ties {', '.join(sorted(plan.feet)) or 'no foot'} to vss, the "
+                         f"netlist {', '.join(sorted(expected))}")
+    return SimpleNamespace(cell=floor.top, ports=ports, pockets=floor.pockets, feet=plan.feet, pin=ports["vss"])
 
 
 # SWITCHED PI
@@ -194,9 +219,9 @@ def _pi(plan):
     plan.shunt = plan.arrays["Rp1"]
     _floorplan(plan)
     _ground(plan)
-    for bar, outline, source in ((plan.bottom_bar, plan.s2_out, plan.s2["s"]), (plan.top_bar, plan.s1_out,
-                                                                               plan.s1["s"])):
-        _tie_source(plan, bar, outline, source)
+    for switch, bar, outline, source in (("Ssh2", plan.bottom_bar, plan.s2_out, plan.s2["s"]),
+                                         ("Ssh1", plan.top_bar, plan.s1_out, plan.s1["s"])):
+        _tie_source(plan, switch, bar, outline, source)
     _rf_nets(plan)
     for switch in ("Ssh2", "Ssh1"):
         _shunt_bias(plan, switch)
@@ -276,7 +301,9 @@ def _floorplan(plan):
     if plan.caps:
         arms = max(plan.rp1_out.right, plan.rp2_out.right)
         plan.cap_slots = [round(arms + plan.part - outline.left + k * plan.pitch, 6) for k in range(3)]
-        neighbours = [plan.s1_out, plan.s2_out] + ([] if plan.rs else [plan.sa_out, plan.sb_out])
+        # Sa and Sb reach further right than the shunt switches, so they bound the pair pockets as well, which would
+        # otherwise come corner to corner with them under the deep n-well spacing
+        neighbours = [plan.s1_out, plan.s2_out, plan.sa_out, plan.sb_out]
         pockets = max(box.right for box in neighbours) + isolation["dnwell_space"] - 2 * isolation["ring_outside"]
         plan.cap_left = draw.snap(max(plan.cap_slots[-1] + outline.right + plan.keep, pockets), plan.grid, up=True)
         right = max(right, plan.cap_left + plan.caps[0].dbbox().width())
@@ -285,7 +312,8 @@ def _floorplan(plan):
 
 
 def _ground(plan):
-    """Substrate tap bars top and bottom and the left column's rails."""
+    """Substrate tap bars top and bottom, the vss spine along the left edge joining them, and the vdd, c and cb
+    rails beside the spine."""
     floor, kit, metals = plan.floor, plan.kit, plan.metals
     rules = kit["rules"]["mos"]
     tap_height = rules["licon"] + 2 * rules["tap_licon"]
@@ -296,30 +324,76 @@ def _ground(plan):
         floor.box("met1", bar)
 
     plan.rails = {}
-    for k, net in enumerate(RAILS):
-        centre = (k + 0.5) * plan.rail_pitch
-        if net == "vss":
-            low, high = plan.bottom_bar.bottom, plan.top_bar.top
-        else:
-            low, high = plan.bottom_bar.top + metals["met2"]["space"], plan.top_bar.bottom - metals["met2"]["space"]
+    for net in RAILS[1:]:
+        centre = plan.rail_x[net]
+        low, high = plan.bottom_bar.top + metals["met2"]["space"], plan.top_bar.bottom - metals["met2"]["space"]
         plan.rails[net] = floor.box("met2", db.DBox(centre - plan.rail_width / 2, low, centre + plan.rail_width / 2,
                                                     high))
+    _spine(plan)
+    _bars(plan)
+
+
+def _spine(plan):
+    """vss from bar to bar along the left edge: met1, met2 and met3 the whole height, and met4 clear of the edge,
+    where a neighbour's RF may end, and of rfin, which crosses the spine on met4 and met5 at Sb's drain.
+
+    The metals run side by side without cuts and are joined only at the ends of each piece: Magic reads a field of
+    cuts as contacts that the current must cross, so a spine cut all along its length extracts at up to twice its
+    resistance, while metals joined at their ends extract as they conduct."""
+    floor, tiler = plan.floor, plan.floor.tiler
+    low, high = plan.bottom_bar.bottom, plan.top_bar.top
+    width, met4 = tiler["spine"], tiler["spine_met4"]
+    spine = db.DBox(0, low, width, high)
+    for metal in ("met1", "met2", "met3"):
+        floor.box(metal, spine)
+    plan.rails[RAILS[0]] = spine
+    plan.joint = db.DBox(0, low, width, low + 2 * tiler["tap_bar"])
+    floor.tie(plan.joint, "met1", "met3")
+    clear = plan.metals["met4"]["wide_space"]
+    crossing = (plan.sb["d"].bottom - clear, plan.sb["d"].top + clear)
+    reach = 2 * tiler["tap_bar"]
+    for bottom, top in ((low, crossing[0]), (crossing[1], high)):
+        if top - bottom > reach:
+            floor.box("met4", db.DBox(met4, bottom, width, top))
+            for end in (bottom, top - reach):
+                floor.tie(db.DBox(met4, end, width, end + reach), "met3", "met4")
+
+
+def _bars(plan):
+    """Both tap bars run on met1, met3 and met4 across the cell, and the top bar on met2 as well; the bottom bar
+    leaves met2 to the block's stubs, which rise through it to the pins. met4 stops as far from either edge as the
+    spine's, clear of the RF joint that the block draws over both cells' ports. Like the spine, the bars are cut only
+    where a foot lands on them."""
+    floor = plan.floor
+    edge = floor.tiler["spine_met4"]
     for bar in (plan.bottom_bar, plan.top_bar):
-        rail = plan.rails["vss"]
-        draw.via_array(floor.top, kit, "via1", db.DBox(rail.left, bar.bottom, rail.right, bar.top))
+        for metal in ("met1", "met3") + (("met2",) if bar is plan.top_bar else ()):
+            floor.box(metal, bar)
+        floor.box("met4", db.DBox(edge, bar.bottom, plan.width - edge, bar.top))
 
 
-def _tie_source(plan, bar, outline, source):
-    """A shunt switch's source bus onto its tap bar, on met4 and met5."""
+def _foot(plan, box):
+    """Cuts from met1 to met4 where a foot lands on its bar, so that its current spreads into every metal of the bar."""
+    floor = plan.floor
+    floor.box("met2", box)
+    floor.tie(box, "met1", "met4")
+
+
+def _tie_source(plan, switch, bar, outline, source):
+    """A shunt switch's source bus onto its tap bar, on met4 and met5; the bus is the arm's foot."""
     floor, x = plan.floor, plan.pocket_x
-    floor.stack(db.DBox(x, bar.bottom, outline.right, bar.top), "met1")
     floor.stack(source, "met2")
     floor.rf(db.DBox(x, min(bar.bottom, source.bottom), outline.right, max(bar.top, source.top)))
+    _foot(plan, db.DBox(x, bar.bottom, outline.right, bar.top))
+    plan.feet[switch] = source
 
 
 def _to_rail(plan, net, x, y, height=None):
-    rail = plan.rails[net].center().x
-    plan.floor.landing(rail, y, "met2")
+    """met3 from x to a rail, landing on it through via2; the spine carries met3 and its own cuts, so a vss link
+    only reaches into it."""
+    rail = plan.rail_x[net]
+    if net != RAILS[0]:
+        plan.floor.landing(rail, y, "met2")
     plan.floor.link(rail, x, y, height)
 
 
@@ -675,10 +749,17 @@ def _path_nets(plan):
     floor, sb, sa1, sa2, rs, rp1, rp2 = plan.floor, plan.sb, plan.sa1, plan.sa2, plan.rs, plan.rp1, plan.rp2
     bar = plan.bottom_bar
 
-    # vss: the bar under the pockets and each shunt array's far strap down onto it
-    floor.tie(db.DBox(plan.pocket_x, bar.bottom, plan.width, bar.top), "met1")
-    for strap in (rp1["b"], rp2["b"]):
-        floor.tie(db.DBox(strap.left, bar.bottom, strap.right, strap.top), "met1")
+    # vss: each shunt array's far strap, its foot, down onto the bar on met1 to met4, cut only at its two ends like
+    # the spine, so that Magic reads the metals side by side
+    reach = 2 * floor.tiler["tap_bar"]
+    for prefix, strap in (("Rp1", rp1["b"]), ("Rp2", rp2["b"])):
+        column = db.DBox(strap.left, bar.bottom, strap.right, strap.top)
+        for metal in ("met2", "met3", "met4"):
+            floor.box(metal, column)
+        floor.box("met1", db.DBox(strap.left, bar.bottom, strap.right, strap.bottom))
+        _foot(plan, db.DBox(strap.left, bar.bottom, strap.right, bar.top + reach))
+        floor.tie(db.DBox(strap.left, strap.top - reach, strap.right, strap.top), "met1", "met4")
+        plan.feet[prefix] = strap
 
     # na and nb: the series array's straps, reaching down over the shunt arrays' near straps
     floor.tie(db.DBox(rs["a"].left, min(rs["a"].bottom, rp1["a"].bottom), rs["a"].right, rs["a"].top), "met1")
@@ -770,7 +851,7 @@ def _tee(plan):
     plan.bottom_bar.right = plan.top_bar.right = plan.width
 
     _ground(plan)
-    _tie_source(plan, plan.bottom_bar, plan.s1_out, plan.s1["s"])
+    _tie_source(plan, "Ssh1", plan.bottom_bar, plan.s1_out, plan.s1["s"])
     _tee_nets(plan)
     _shunt_bias(plan, "Ssh1")
     _series_bias(plan, [("Sb", plan.sb, plan.sb_out)], [("Sa", plan.sa, plan.sa_out)])
@@ -826,14 +907,20 @@ def _ports(plan):
         "rfin": draw.label(floor.top, kit, "met5", db.DBox(0, plan.rfin.bottom, wide, plan.rfin.top), "rfin"),
         "rfout": draw.label(floor.top, kit, "met5", db.DBox(plan.width - wide, plan.sb["s"].bottom, plan.width,
                                                             plan.sb["s"].top), "rfout"),
-        "vss": draw.label(floor.top, kit, "met1", db.DBox(0, plan.bottom_bar.bottom, plan.column,
-                                                          plan.bottom_bar.top), "vss"),
+        "vss": draw.label(floor.top, kit, "met1", pin_box(plan.joint), "vss"),
     }
     for net in ("vdd", "c", "cb"):
         rail = plan.rails[net]
         ports[net] = draw.label(floor.top, kit, "met2", db.DBox(rail.left, rail.bottom, rail.right,
                                                                 rail.bottom + floor.tiler["tap_bar"]), net)
     return ports
+
+
+def pin_box(joint):
+    """The vss pin: a small square in the middle of the cut joint at the foot of the spine, so that the port lands on
+    metal joined on every layer whatever point of the label Magic takes."""
+    middle = joint.center()
+    return db.DBox(middle.x - PIN / 2, middle.y - PIN / 2, middle.x + PIN / 2, middle.y + PIN / 2)
 
 
 def write_gds(kit, design, name, path, correction=True, table=None, origin_line=None):

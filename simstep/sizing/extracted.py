@@ -1,7 +1,9 @@
+import contextlib
 import copy
 import math
 import re
 import subprocess
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -29,6 +31,7 @@ LARGEST_FINGERS = 6         # gate capacitor fingers one secant step may move
 EXTRACT_TIMEOUT = 600       # s
 PROJECT = "signoff/x.toml"
 CORNER_WORKERS = 5          # ngspice runs of one trial at once, one thread each
+KLAYOUT = threading.Lock()   # taken by each use of klayout in a measurement
 
 # Model against ngspice on the extracted cell, at the locked corners over the band
 MODEL_CORNERS = designs.CORNERS
@@ -133,7 +136,7 @@ def _toml(value):
     return repr(value)
 
 
-def write_project(kit, design, name, folder):
+def write_project(kit, design, name, folder, origin_line=None):
     """Scratch sign-off project holding the cell's schematic and layout alone, with the layout's pocket table."""
     from simstep.layout import cell as tiler
 
@@ -143,7 +146,7 @@ def write_project(kit, design, name, folder):
     (folder / "signoff").mkdir(exist_ok=True)
     (views / f"{name}.spice").write_text(netlist.cell_netlist(kit, design, name, header=False))
     tiler.write_gds(kit, design, name, views / f"{name}.gds", table=pocket_table(folder, name),
-                    origin_line=f"# Drawn by simstep for the extracted re-centring of {name}.")
+                    origin_line=origin_line or f"# Drawn by simstep for the extracted re-centring of {name}.")
 
     (folder / PROJECT).write_text(project(kit, name, PORTS))
     return folder
@@ -289,14 +292,21 @@ def judge(simulated, edges):
     return ((max(steps) + min(steps)) / 2, max(steps) - min(steps), (max(phases) + min(phases)) / 2)
 
 
-def measure(kit, design, name, folder, corners=None, frequencies=FREQUENCIES):
-    """Trial of one cell as drawn: extraction, the kit's pocket diodes, then ngspice at each corner; judged at the
-    lowest and highest frequency."""
+def measure(kit, design, name, folder, corners=None, frequencies=FREQUENCIES, pool=None, origin_line=None):
+    """Trial of one cell as drawn: extraction, the kit's pocket diodes, then ngspice at each corner, in the given
+    pool of threads or in one of its own; judged at the lowest and highest frequency."""
     chosen = corners_of(kit, corners)
     frequencies = tuple(verify.frequencies_of(frequencies))
-    folder = write_project(kit, design, name, folder)
-    text, pairs, parsed = junctions(kit, folder, name, extract(folder, name))
-    with ThreadPoolExecutor(max_workers=min(len(chosen), CORNER_WORKERS)) as pool:
+
+    # The cells of a design are measured from parallel threads, and klayout's Python module is only mostly safe for
+    # that, so the drawing and the pocket check take turns while the extractions overlap
+    with KLAYOUT:
+        folder = write_project(kit, design, name, folder, origin_line)
+    subcircuit = extract(folder, name)
+    with KLAYOUT:
+        text, pairs, parsed = junctions(kit, folder, name, subcircuit)
+    with (ThreadPoolExecutor(max_workers=min(len(chosen), CORNER_WORKERS)) if pool is None
+          else contextlib.nullcontext(pool)) as pool:
         runs = [pool.submit(simulate, kit, text, name, corner, frequencies,
                             wells.nodesets(pairs, parsed, corner["vdd"], INSTANCES), folder / "ac" / corner["name"])
                 for corner in chosen]
@@ -502,6 +512,61 @@ def agree(predict, results, corners=MODEL_CORNERS):
         predicted = predict(result.cell, corners, result.frequencies)
         found[name] = differences(predicted, result.final.simulated, corners, result.frequencies)
     return Agreement({name: cell_error(values) for name, values in found.items()}, mean_error(found))
+
+
+# MODEL AGAINST A BUILT DESIGN
+
+def design_points(design):
+    """(cell names, frequencies over the band) of a design read from its file."""
+    cells = design.get("cell")
+    if not isinstance(cells, dict) or not cells or not all(isinstance(cell, dict) for cell in cells.values()):
+        raise ExtractionError("the design has no cell tables")
+    band = design.get("band")
+    try:
+        low, high = (float(edge) for edge in band)
+    except (TypeError, ValueError):
+        raise ExtractionError(f"the design's band is not two frequencies in Hz: {band!r}") from None
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        raise ExtractionError(f"the design's band is not two rising frequencies in Hz: {band!r}")
+    if not isinstance(design.get("bias"), dict):
+        raise ExtractionError("the design has no bias table")
+    return list(cells), band_points((low, high))
+
+
+def hold_design(kit, design, folder, corners=MODEL_CORNERS, measure=measure, predict=None):
+    """The model against ngspice on each cell of a built design, drawn and extracted alone, at the corners over the
+    band: (Agreement, {cell: Trial}). Without predict, the model on the drawn table with the design's bias."""
+    names, frequencies = design_points(design)
+    corners = tuple(corner["name"] for corner in corners_of(kit, corners))
+    if predict is None:
+        from simstep.sizing import model
+
+        predict = predictor(kit, design["bias"], model.load_drawn(kit))
+    predicted = {name: predict(design["cell"][name], corners, frequencies) for name in names}
+
+    # One thread per cell, and the cells' ngspice runs share one pool so that no more than CORNER_WORKERS run at once
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=CORNER_WORKERS) as runs, ThreadPoolExecutor(max_workers=len(names)) as cells:
+        measured = {name: cells.submit(measure, kit, design, name, folder / name, corners, frequencies, pool=runs,
+                                       origin_line=f"# Drawn by simstep to hold the model to the extracted {name}.")
+                    for name in names}
+        failures = [(name, future.exception()) for name, future in measured.items()]
+
+    # Any error of a cell's drawing, extraction or simulation becomes one line, the first cell's in the design's order
+    for name, error in failures:
+        if error is not None:
+            known = isinstance(error, (ValueError, spice.SpiceError))
+            said = str(error) if known else f"{type(error).__name__}: {error}"
+            raise ExtractionError(f"cannot measure {name} on its extracted layout: {said}")
+    trials = {name: future.result() for name, future in measured.items()}
+
+    found = {}
+    for name in names:
+        try:
+            found[name] = differences(predicted[name], trials[name].simulated, corners, frequencies)
+        except ExtractionError as error:
+            raise ExtractionError(f"{name}: {error}") from None
+    return Agreement({name: cell_error(values) for name, values in found.items()}, mean_error(found)), trials
 
 
 # DESIGN FILE

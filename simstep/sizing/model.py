@@ -240,9 +240,10 @@ def stamp(y, nodes, a, b, part):
                 y[:, m, n] += admittance[:, row, column]
 
 
-def cell_twoport(kit, table, cell, corner_name, state, frequencies, bias=None):
+def cell_twoport(kit, table, cell, corner_name, state, frequencies, bias=None, ground=None):
     """One cell in one state at one corner: the two-ports of its arrays and switches joined at their nodes,
-    reduced to its ports and converted with scikit-rf."""
+    reduced to its ports and converted with scikit-rf. On the drawn table each shunt arm returns to vss through its
+    drawn ground (returns_of); `ground` gives {foot: Return} in its place, or False for an ideal ground."""
     form = check_cell(kit, table, cell)
     if state not in STATES:
         raise ModelError(f"a state is one of {', '.join(STATES)}, not {state!r}")
@@ -255,6 +256,10 @@ def cell_twoport(kit, table, cell, corner_name, state, frequencies, bias=None):
 
     if switch.drawn is not None:
         parts = drawn_parts(kit, switch.drawn, cell, form, attenuate, frequencies, ohm, bias)
+        if ground is None:
+            ground = returns_of(kit, cell, bias)
+        if ground is not False:
+            parts = grounded(parts, form, ground, frequencies)
         return _joined(parts, frequencies)
     parts = []
     for one in form.switches:
@@ -276,11 +281,65 @@ def _joined(parts, frequencies):
     return to_network(y_to_abcd(reduce(y, [0, 1])), frequencies)
 
 
-def predict(kit, table, cell, corners=None, frequencies=(1e9, 2e9, 3e9), bias=None):
+def predict(kit, table, cell, corners=None, frequencies=(1e9, 2e9, 3e9), bias=None, ground=None):
     """{corner: {state: Network}} of one cell, by default at every corner of the table."""
     names = corners_of(table) if corners is None else list(corners)
-    return {name: {state: cell_twoport(kit, table, cell, name, state, frequencies, bias) for state in STATES}
+    drawn = [_corner(table, name).get("drawn") for name in names]
+    if ground is None and any(entry is not None for entry in drawn):
+        # the cell and its feeds are checked before the cell is drawn for its return, so that a bad design fails
+        # with the model's own message
+        check_cell(kit, table, cell)
+        for entry in drawn:
+            if entry is not None:
+                _drawn_feed(bias, entry)
+        ground = returns_of(kit, cell, bias)
+    return {name: {state: cell_twoport(kit, table, cell, name, state, frequencies, bias, ground) for state in STATES}
             for name in names}
+
+
+# GROUND RETURN
+# The drawn primitives meet an ideal vss; the cell's own return from each shunt arm's foot to the vss pin is put in
+# series with the arm, as the tiler draws it.
+
+CARRY_INDUCTANCE = True     # the return's hand-estimated inductance as well as its resistance
+
+
+def returns_of(kit, cell, bias):
+    """{foot: Return} of the cell as drawn with the design's bias resistors, or False without them."""
+    from simstep.layout import returns
+
+    if bias is None:
+        return False
+
+    # lengths within the feed check's 1e-6 um of the resistor grid are drawn on it
+    grid = kit["rules"]["resistor"]["grid"]
+    bias = {key: round(round(value / grid) * grid, 6) if isinstance(value, float) and key.endswith("_l")
+            and abs(value - round(value / grid) * grid) <= 1e-6 else value for key, value in bias.items()}
+    try:
+        return returns.of_sizes(kit, cell, bias)
+    except (returns.ReturnError, ValueError) as error:
+        raise ModelError(f"the cell's ground return: {error}") from None
+
+
+def grounded(parts, form, ground, frequencies):
+    """The parts with each foot moved off vss onto a node of its own, joined to vss through its return."""
+    feet = {switch.name for switch in form.switches if switch.s == GROUND}
+    feet |= {prefix for prefix, _, end, _ in form.arrays if end == GROUND}
+    if set(ground) != feet:
+        raise ModelError(f"the ground return is drawn for {', '.join(sorted(ground)) or 'no foot'}, the cell has "
+                         f"{', '.join(sorted(feet))}")
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    names = [switch.name for switch in form.switches] + [prefix for prefix, *_ in form.arrays]
+    names += [None] * (len(parts) - len(names))
+    moved = []
+    for name, (a, b, part) in zip(names, parts):
+        if name in ground and (ground[name].ohm or ground[name].henry):
+            node = f"foot_{name}"
+            a, b = (node, b) if a == GROUND else (a, node)
+            way = ground[name]
+            moved.append((node, GROUND, series(way.ohm + 1j * omega * (way.henry if CARRY_INDUCTANCE else 0.0))))
+        moved.append((a, b, part))
+    return moved
 
 
 def corners_of(table):

@@ -315,9 +315,12 @@ def _scale(unit, low, high):
 
 # OPTIMISER
 
-def evaluate(kit, table, cell, frequencies, bias=None, corners=None):
-    """Figures of a cell at the given corners, by default every corner of the table."""
-    return model.figures(model.predict(kit, table, cell, corners=corners, frequencies=frequencies, bias=bias))
+def evaluate(kit, table, cell, frequencies, bias=None, corners=None, ground=False):
+    """Figures of a cell at the given corners, by default every corner of the table. The search runs on an ideal
+    ground, because drawing every candidate for its return would take seconds each; the sized design is predicted
+    with its drawn return afterwards."""
+    return model.figures(model.predict(kit, table, cell, corners=corners, frequencies=frequencies, bias=bias,
+                                       ground=ground))
 
 
 def optimise(kit, table, variant, step_db, band, correction=False, bias=None):
