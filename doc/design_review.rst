@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is one finding of the design review of the architecture, worked as a concrete case. Findings 1 to 9 were made before any design work, findings 10 to 17 on the first drawn att5 (attempt 1). The failing cases are given as the review worked them. The last column names the test or run of this project that covers each one, or says that the covering part is not yet built. Figures after extraction in that column come from `signoff run signoff/att5_sky130.toml` on commit 8382449, and schematic figures of the block from `simstep predict` on the same design.
+Each row below is one finding of the design review of the architecture, worked as a concrete case. Findings 1 to 9 were made before any design work, findings 10 to 17 on the first drawn att5 (attempt 1), finding 18 by extracting the cells' ground and findings 19 to 23 by reading its fix. The failing cases are given as the review worked them. The last column names the test or run of this project that covers each one, or says that the covering part is not yet built. Figures after extraction in that column come from `signoff run signoff/att5_sky130.toml` on commit 8382449, and schematic figures of the block from `simstep predict` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,59 @@ Each row below is one finding of the design review of the architecture, worked a
      - minor
      - No credit in the budget. The form study judges it like any other form.
      - The form study sizes the T at three corners and records its figures in the design.
+
+   * - 18
+     - The only vertical ground of a cell was a 0.4 um met2 rail of about 300 squares in the left column, so the top shunt arm of every pi cell returned through 33 to 55 ohm to the vss pin against 2 to 7 ohm for the bottom arm (40.4 ohm by hand, 39.9 ohm extracted, attempt 4's step8db). That rail alone accounted for the 0.78 dB and 7.5 deg by which the model missed that cell.
+     - serious
+     - Each cell draws its vss as a 6 um spine of met1, met2 and met3 up its left edge, with met4 beside them, joined to both tap bars, which run on met1, met3 and met4 across the cell, and every shunt foot is stacked down onto its bar. The metals are cut to one another only at joints (case 1 of the cases found while building). A ground bench of our own prints every foot's return from Magic's netlists.
+     - The ground bench (benches/ground.py, simstep/ground.py) and its rows ground_CELL_foot (at most 1 ohm) and ground_CELL_vss (at most 0.5 ohm), in every sign-off run. In the runs on the tree committed as 6b20840 every foot of the committed design lies between -0.15 and 0.40 ohm but for step8db's shunt arrays (0.85 and 1.23 ohm, case 2 of the cases found while building), and on attempt 4 between -0.16 and 0.67 ohm (make attempt). With the new ground the model holds attempt 4's step8db within 0.154 dB and 2.45 deg where it missed by 0.782 dB and 7.53 deg (`simstep predict --extracted`). doc/att5_sky130.md gives the figures.
+   * - 19
+     - A shunt arm's foot was not defined against the drawn switch. The committed bottom-arm figures fit 1.45 ohm + 157 ohm um/W, so part of each lies inside the switch, which the drawn R_ON already holds, and every resistor body and bias resistor end also sits on vss.
+     - serious
+     - A foot is the metal of a shunt switch's source port with all fingers joined, or an array's grounded strap. The bench joins the foot's device terminals and takes off what the drawn primitive itself holds from those terminals to its port, the same primitive extracted alone as the drawn table has it. Resistor bodies, bias resistor ends and the correction pair are never feet.
+     - tests/test_ground.py: a stand-in worked by hand, a switch split into fingers, bodies and bias resistor ends on vss that leave the figure unchanged, feet just inside and just past 1 ohm, unequal feet in both orders, a missing vss net, a garbled line and a netlist without shunt arms, which fail. Because the primitive's own way to its met5 pad is taken off, a foot that the cell reaches more directly than the primitive reaches its pad measures below zero (step0p5db's Ssh2, -0.15 ohm).
+   * - 20
+     - The block's ground reference was not defined: the ac bench grounds att5's vss port, and a 4 um band cut at 15 stubs puts about 0.8 ohm (estimate) between the label and the far cells.
+     - serious
+     - One vss pin, on met4 in a cut joint at the middle of an 8 um band of met1, met3 and met4 under the row, which rises into every cell's bottom bar; the band leaves met2 to the stubs. The bench measures every foot to att5's vss port, the node the ac bench grounds, and prints each cell's share of it (att5's figure less the cell's).
+     - The ground_CELL_vss rows. Every cell's share is between -0.51 and +0.13 ohm on both designs: the band joins each cell along its whole bottom bar, so it mostly shortens the return that the cell alone has to its own pin. A negative share is printed as it is (the bench's ``as_printed``).
+   * - 21
+     - A cell's edge is shared with its neighbour: a met4 spine on the edge or a met2 bar across the pin columns shorts att5 while each cell passes alone.
+     - serious
+     - The spine's met4 and the bars' met4 stay 2 um from either edge, clear of the met4 and met5 joint that the block draws over both ports, and the spine's met4 stops a wide spacing above and below rfin where it crosses. The bottom bar carries no met2 outside the spine, so the stubs rise through it. The band's risers run across each cell's whole width on met1 and met3, so that neighbouring bars meet without a notch.
+     - att5 passes DRC and LVS in the sign-off run on the committed design and in `make attempt` on attempt 4. A first drawing shorted rfin of att5 to vss through a bar's met4 under the block's port joint, and a second left notches between neighbouring bottom bars; both were caught by LVS and DRC on att5 while every cell passed alone.
+   * - 22
+     - RC extraction cannot see the return's inductance: a 120 um spine is about 0.1 nH, 2 ohm at 3 GHz (estimate).
+     - serious
+     - The return's partial self inductance is estimated by hand for each foot (Rosa's formula for a straight bar of the stack's thickness, down from the foot to its bar, along the bar and down the spine, mutual terms left out), printed by the ground bench, and carried by the model in series with each arm. vss is ideal at the block's pin; bond-wire inductance is outside the specification.
+     - benches/cell_study.py puts the estimates in series with each foot of the extracted cell: on attempt 4's step8db (95 pH on its top arm) they move the cell by up to 0.052 dB and 0.31 deg, on the committed step8db (4 and 28 pH) by 0.121 deg, so the model carries them (model.CARRY_INDUCTANCE), and the model's own move with them agrees (0.050 dB and 0.32 deg at ff_cold and 3 GHz). tests/test_returns.py holds the estimate of one bar to the formula by hand.
+   * - 23
+     - A return that passes 1 ohm still spends the signed-mean tolerance, because a resistive return lowers every cell's step in the same sense.
+     - serious
+     - The sizing model draws each cell and carries each arm's return, computed from the drawn metal: the squares and cuts of the kit's sheet and cut resistances (its Magic technology file, extract section) over the vss metal, sampled on 0.25 um squares, from the foot to the pin, less the same from the foot to the drawn primitive's own pad. The optimiser searches on an ideal ground, because drawing each candidate would take seconds; every prediction of a sized design carries the drawn return.
+     - tests/test_returns.py holds the sampled resistance to hand figures on strips and a cut stack and one cell's top arm by hand; tests/test_drawn.py holds the carried return against the same arm cascaded with it. The ground_CELL_model rows hold the model to the bench within 10 % and miss: on every switch foot of both designs the model lies 0.055 to 0.094 ohm above Magic's figure, 13 to 239 % of feet of -0.16 to 0.67 ohm, and on step8db's turned arrays 0.53 ohm below (case 2 of the cases found while building). They are listed in signoff/pending.
+
+Cases found while building
+--------------------------
+
+These came from runs made while building the parts above, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Covered by
+   * - 1
+     - Magic reads a field of via cuts as contact tiles that lateral current must cross. A strip of met1 to met4 cut all along its length extracts at 2.04 times the resistance of its squares, the same strip cut only at its ends at 1.03 times, and met4 alone at 1.00 (benches/cut_fields.py). A spine cut all along gave up to twice its return in the sign-off extraction.
+     - The spine, the bars and the band are cut only at joints. benches/cut_fields.py prints the three strips. The RF trunks still run on met4 and met5 cut all along by via4, so their extracted resistance is likely high by the same mechanism; not measured yet.
+   * - 2
+     - In the switched path the shunt arrays stand turned a quarter turn, and Magic extracts about 0.6 ohm more between their heads and their strap than in the unturned array primitive of the drawn table: with the pin placed on the strap itself, the joined heads of step8db's Rp1 still read 0.78 ohm against the primitive's 0.16 ohm.
+     - The ground bench prints it in step8db's feet (0.85 and 1.23 ohm), and the ground_step8db_foot row misses on the committed design; listed in signoff/pending. Attempt 4 has no switched path.
+   * - 3
+     - With the metal return drawn low, what is left of the model's miss on the larger cells is the substrate under the poly. The drawn primitives were extracted with the substrate under their poly tied to vss, while in a cell Magic puts each resistor body on a piece of vss reached through the substrate's own resistance.
+     - benches/cell_study.py joins the extracted cell's vss metal and its substrate pieces in turn. Joining the substrate pieces brings the committed step4db from 0.189 dB and 2.93 deg to 0.124 dB and 0.32 deg of the model, attempt 4's step2db from 0.368 dB and 1.95 deg to 0.175 dB and 0.58 deg, and attempt 4's step8db from 0.154 dB and 2.45 deg to 0.060 dB and 0.60 deg; joining the metal pieces moves none of them as far. Listed under simstep:size:prediction in signoff/pending.
 
 Cases from a second reading of the plan
 ---------------------------------------

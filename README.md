@@ -2,7 +2,7 @@
 
 simstep sizes switched step attenuators and compiles them into layouts that pass sign-off. The product is att5, a 5-bit attenuator (0.5, 1, 2, 4 and 8 dB cells, 15.5 dB range, 1 to 3 GHz, 50 Ω), to be signed off with the same topology on sky130A and ihp-sg13g2. Each cell has a bypass switch that conducts in the reference state and an attenuation path that conducts in the attenuation state. On sky130A the 0.5, 1 and 2 dB cells are pi pads whose series arm is the pad switch itself, the 4 dB cell is a bridged T with a correction pair across its shunt arm, and the 8 dB cell is a switched path through a fixed pi pad. Every switch is an nfet in its own isolated p-well, and every RF resistor is an array of one unit poly segment.
 
-On sky130A the five cells and att5 are sized by `simstep size`, drawn by the tiler and pass DRC, LVS and extraction through `signoff`. After extraction att5 meets the range and S11 rows and misses the monotonic-states, RMS error, RMS phase and reference-loss rows, and the switching row has no bench yet. Two benches of our own judge it where Magic's netlist and the locked corners cannot: with the kit's pocket junction diodes it also misses the range, and at the two cross corners it misses range, RMS error, RMS phase and reference loss. The schematic block already misses the range, RMS error and RMS phase rows at its worst corner. The figures are in doc/att5_sky130.md, and everything still open, the second kit among it, is listed in signoff/pending.
+On sky130A the five cells and att5 are sized by `simstep size`, drawn by the tiler and pass DRC, LVS and extraction through `signoff`. Each cell draws its ground as a spine of stacked metal, so that the sizing model's vss is close to what is drawn (Ground, below). After extraction att5 meets the range and S11 rows, also at the kit's pocket junctions, and misses the monotonic-states, RMS error, RMS phase and reference-loss rows; the switching row has no bench yet. At the two cross corners of our own it misses range, RMS error, RMS phase and reference loss. The figures are in doc/att5_sky130.md, and everything still open, the second kit among it, is listed in signoff/pending.
 
 ## att5 ports
 
@@ -12,9 +12,17 @@ On sky130A the five cells and att5 are sized by `simstep size`, drawn by the til
 | c0 to c4 | input | bit k selects the 0.5·2^k dB cell (c0 is the 0.5 dB cell, c4 the 8 dB cell); high attenuates |
 | c0b to c4b | input | complement of each bit, which drives the bypass switch |
 | vdd | supply | 1.8 V, for the well bias and the correction pair's gates |
-| vss | ground | substrate and RF ground |
+| vss | ground | substrate and RF ground; one pin, on met4 at the middle of the ground band under the row |
 
 The code of a state is the sum of 2^k over the high bits, and its nominal attenuation is 0.5 dB times the code, relative to state 0.
+
+The benches tie the vss pin to ideal ground, so vss is ideal at the block's pin. Bond-wire and package inductance in the ground lie outside the specification and are not modelled.
+
+## Ground
+
+The sizing model joins the drawn primitives at an ideal vss, so each cell draws its ground to come close to one. A spine runs up the cell's left edge, 6 um of met1, met2 and met3 the whole height and met4 beside them except where rfin crosses. It joins the two tap bars, which run on met1, met3 and met4 across the cell (and met2 on the top bar), and every shunt arm's foot (a shunt switch's source bus, or the strap at a shunt array's grounded end) is stacked down onto its bar. The cell's vss pin is a 1 um label in the cut joint at the spine's foot. Under the row, att5 carries an 8 um ground band of met1, met3 and met4 that rises into every cell's bottom bar, and the block's one vss pin sits in a cut joint at the band's middle.
+
+The metals are cut to one another only at joints: the spine's foot, the ends of each met4 piece and where a foot lands on its bar. Magic reads a field of cuts as contact tiles that lateral current must cross, so a strip of met1 to met4 cut all along its length extracts at up to twice the resistance of its squares, while the same strip cut only at its ends extracts as its squares (`.venv/bin/python benches/cut_fields.py FOLDER` prints both).
 
 ## Set-up
 
@@ -63,6 +71,14 @@ The targets are the per-cell step spread over the corners, the spread and sum of
 
 `simstep predict --kit sky130 [--design FILE] [--spice tt ss_hot ff_cold]` prints the schematic model's block figures of a design at the locked corners and, with `--spice`, the same figures from ngspice on the block's schematic at the given corners, with the largest difference per state. It exits 3 when the block misses a locked ac row at its worst corner or the comparison misses its tolerance.
 
+`simstep predict --kit sky130 [--design FILE] --extracted` holds the model on the drawn primitives to a design that is already sized, without sizing it again. It draws each cell alone, extracts it with `signoff extract`, puts the kit's pocket diodes in place of Magic's junction capacitors, runs ngspice at tt, ss_hot and ff_cold at five points from 1 to 3 GHz, and prints the model's worst difference per cell and state and the signed mean over the cells against the second tolerance below. It takes about 1 minute for the committed design and 2.5 minutes for attempt 4 on five cores, and writes its working files under build/predict/KIT/extracted.
+
+| status | meaning |
+|---|---|
+| 0 | every cell and the mean lie within the second tolerance |
+| 1 | an error, such as a missing or garbled design file or a failed extraction or simulation; one line |
+| 3 | a cell or the mean misses; each miss is listed under MISSED |
+
 The tool states two tolerances. The first holds its schematic model against ngspice on the schematic netlist, from 1 to 3 GHz at each locked corner:
 
 | what | tolerance |
@@ -84,7 +100,7 @@ The second holds the sizing model, on the drawn primitives, against ngspice on e
 | each cell, each state: worst \|S21\| and phase difference | 0.1 dB and 1 deg | 0.05 dB and 0.5 deg |
 | the five cells: signed mean of the difference, worst corner, frequency and state | 0.03 dB and 0.3 deg | |
 
-A miss of the second tolerance is listed under MISSED. The model joins the primitives exactly as drawn, so what it leaves out is the cell's own wiring: the RF trunks, the ground return of the shunt arms through the tap bars, and the substrate between the pockets and the taps (doc/att5_sky130.md gives the figures). tests/test_drawn_cell.py holds the model to ngspice on a cell built from the extracted primitives themselves.
+A miss of the second tolerance is listed under MISSED. The model joins the primitives as drawn and carries each shunt arm's return to the vss pin (Ground, above): the model draws the cell, takes the resistance of its vss metal from the foot to the pin from the kit's sheet and cut resistances, takes off the drawn primitive's own way from the same foot to its pad, which the primitive already holds, and puts the rest in series with the arm with a hand estimate of the path's inductance. What it still leaves out is the RF trunks and the substrate under the poly (doc/att5_sky130.md gives the figures). The optimiser searches on an ideal ground, because drawing every candidate would take seconds; the design's figures that a run prints and writes carry the drawn return. tests/test_drawn_cell.py holds the model, on an ideal ground, to ngspice on a cell built from the extracted primitives themselves.
 
 ## Drawn primitives
 
@@ -98,7 +114,7 @@ The measured accuracy chose the cover. In a trial run of an earlier, uncommitted
 
 ## Design attempts
 
-The committed design, designs/att5_sky130.toml, is attempt 1, which meets the most rows. Attempts 2, 3 and 4 are kept as design files under designs/attempts/, each headed by the command that sized it; attempt 4 is the first sized on the drawn primitives. Any of them is built into build/attempt/NAME and measured with the ac bench after extraction by
+The committed design, designs/att5_sky130.toml, is attempt 1, which meets the most rows. Attempts 2, 3 and 4 are kept as design files under designs/attempts/, each headed by the command that sized it; attempt 4 is the first sized on the drawn primitives. Any of them is built into build/attempt/NAME, checked in DRC and LVS and measured with the ac, cell, junction, cross and ground benches after extraction by
 
 ```
 make attempt DESIGN=designs/attempts/att5_sky130_attempt2.toml
@@ -113,7 +129,7 @@ make attempt DESIGN=designs/attempts/att5_sky130_attempt2.toml
 | simstep/ | the package: kit loader and kit descriptions, characterisation, closed-form pads, netlister, tiler, sizing tool |
 | designs/ | the committed design of each kit, and recorded attempts under designs/attempts/ |
 | views/ | committed schematic views, generated by `simstep build` and held to the rebuilt ones by sign-off |
-| benches/ | ngspice decks, their post scripts and our own command benches |
+| benches/ | ngspice decks, their post scripts, our own command benches, and two study scripts: cell_study.py splits an extracted cell's difference from the model, cut_fields.py shows how Magic extracts stacked metal |
 | signoff/ | sign-off configurations, the locked limits (copied, never edited) and the pending list |
 | tests/ | pytest tests, with cases/ for the inputs we write (no file from elsewhere is used yet, so there is no fixtures/ folder) |
 | doc/ | the design review table and the notes on att5 |
@@ -128,6 +144,16 @@ Two command benches of our own run the same deck and post script on the extracte
 |---|---|---|
 | junction (benches/junction.py) | Magic writes each pocket's p-well to deep n-well and deep n-well to substrate junctions as capacitors of 120 aF/um2 by area. The bench replaces the drawn part of those capacitors with the kit's diodes pw2dn and ps2dn at the drawn area and perimeter, shared over Magic's RC pieces, and keeps the rest as wiring coupling. It reads the pocket table views/att5.pockets.csv that `simstep build` writes, holds it to the GDS, and fails unless it finds exactly one well per drawn pocket whose capacitance covers the drawn junction. Runs at tt, ss_hot and ff_cold. | junction_* |
 | cross (benches/cross.py) | Runs at ss_lowres (ss, resistors and capacitors low, 85 C, 1.62 V) and ff_highres (ff, resistors and capacitors high, -40 C, 1.98 V), the cross corners of the kit file, where the MOS and poly spreads do not cancel. These are not `[[corner]]` entries, which would put every bench there. | cross_ss_lowres_*, cross_ff_highres_* |
+
+A third command bench of our own, ground (benches/ground.py), prints each shunt arm's return from Magic's netlists. It extracts each cell of the design alone with `signoff extract`, joins the device terminals of each foot (a shunt switch's source fingers, or the ends of a shunt array on vss), and takes the DC resistance from them to the cell's vss port, less the same figure on the drawn primitive alone (the switch or array extracted with its port on a met5 pad, as the drawn table has it), which the model already holds. From att5's netlist it takes each foot's resistance to the block's vss port and prints the block's share, att5's figure less the cell's. It also prints the model's figure for each foot and the hand estimate of its inductance. It runs once, since no corner moves a DC resistance.
+
+| row | limit | figure |
+|---|---|---|
+| ground_CELL_foot | at most 1 ohm | the greatest return over the cell's feet |
+| ground_CELL_vss | at most 0.5 ohm | the greatest share of the block over the cell's feet; it is negative where the ground band shortens the cell's own return |
+| ground_CELL_model | at most 10 % | the model's greatest error over the cell's feet, in percent of the foot's figure |
+
+`make attempt DESIGN=FILE` runs DRC, LVS and the ac, cell, junction, cross and ground benches on a recorded attempt, writing under build/attempt/NAME/signoff.
 
 Magic's pocket capacitors are a fault of the extraction that the sign-off command uses, so the locked ac rows are judged without most of that load. This stands in signoff/pending as a row that starts with 'tool:', and the junction rows stand in for it.
 

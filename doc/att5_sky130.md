@@ -14,7 +14,83 @@ att5 is a cascade of five cells between rfin and rfout, in the order step8db, st
 
 R_gate is 47.0 kOhm (6.395 um of res_xhigh_po_0p35), sized for a predicted settling of 49.9 ns at tt on the largest gate. R_body, R_well and the pair's gate resistor are 20.0 kOhm. The values are in designs/att5_sky130.toml, which `simstep size --all --kit sky130` wrote at commit aad5164. At commit 8382449 the characterisation measures R_ON as a small-signal figure at VDS = 0, 0.3 % below the earlier 10 mV figure, and the optimiser then lands on another design (order step2db, step1db, step0p5db, step8db, step4db, R_gate 6.38 um). That design is the schematic pass of attempt 2 below. The committed design stays as it was, because it is the one the sign-off run measures.
 
-This design is attempt 1. Attempts 2 and 3 are kept in designs/attempts/, and the README says how any of them is built and measured.
+This design is attempt 1. Attempts 2, 3 and 4 are kept in designs/attempts/, and the README says how any of them is built and measured. Since the cells' ground was redrawn (finding 18 of the design review), attempts 1 and 4 have been measured on the new drawing; the sections after the next one give the figures of the earlier drawing, each with the commit it was measured on.
+
+## The cells' ground
+
+Each cell draws its vss as a spine at its left edge (6 um of met1, met2 and met3 the whole height, and met4 beside them but where rfin crosses), joined to both tap bars, which run on met1, met3 and met4 (and met2 on the top bar). Every shunt foot is stacked onto its bar. The metals are cut to one another only at joints, because Magic extracts a strip of met1 to met4 cut all along its length at 2.04 times the resistance of its squares and the same strip cut only at its ends at 1.03 times (`benches/cut_fields.py`). Under the row att5 carries an 8 um band of met1, met3 and met4 that rises into every cell's bottom bar, with the block's one vss pin on met4 in a cut joint at its middle. att5 is 5.5 um wider per cell than before, 32,344 um2 for attempt 1 and 42,099 um2 for attempt 4, and both pass DRC and LVS.
+
+The ground bench gives each foot's return on Magic's netlists, less what the drawn primitive holds from the same foot to its own pad, and the block's share of it (att5 less the cell). The model's figure is the same difference worked on the drawn metal with the kit's sheet and cut resistances. Attempt 1's figures come from `signoff run signoff/att5_sky130.toml` and attempt 4's from `make attempt DESIGN=designs/attempts/att5_sky130_attempt4.toml`, both run on the tree committed as 6b20840.
+
+| design | cell | foot | return (ohm) | model (ohm) | inductance by hand (pH) | block's share (ohm) |
+|---|---|---|---|---|---|---|
+| attempt 1 | step0p5db | Ssh1, Ssh2 | 0.300, -0.154 | 0.376, -0.073 | 107, 4 | -0.276, -0.166 |
+| attempt 1 | step1db | Ssh1, Ssh2 | 0.404, 0.036 | 0.485, 0.122 | 84, 4 | -0.110, -0.132 |
+| attempt 1 | step2db | Ssh1, Ssh2 | 0.141, -0.148 | 0.198, -0.087 | 66, 4 | -0.149, -0.133 |
+| attempt 1 | step4db | Ssh1 | 0.214 | 0.268 | 5 | -0.267 |
+| attempt 1 | step8db | Rp1, Rp2 | 0.850, 1.226 | 0.311, 0.696 | 4, 28 | -0.068, -0.505 |
+| attempt 4 | step0p5db | Ssh1, Ssh2 | 0.285, -0.157 | 0.357, -0.082 | 105, 4 | -0.052, -0.040 |
+| attempt 4 | step1db | Ssh1, Ssh2 | 0.275, -0.157 | 0.369, -0.082 | 102, 4 | -0.216, -0.131 |
+| attempt 4 | step2db | Ssh1 | 0.177 | 0.244 | 4 | -0.223 |
+| attempt 4 | step4db | Ssh1, Ssh2 | 0.667, 0.140 | 0.756, 0.210 | 135, 4 | 0.127, -0.095 |
+| attempt 4 | step8db | Ssh1, Ssh2 | 0.608, 0.216 | 0.686, 0.272 | 95, 5 | -0.193, -0.215 |
+
+Before the spine, the same cells' top arms returned through 33 to 55 ohm (design review, finding 18). Every foot now meets 1 ohm but attempt 1's step8db arrays. There the arrays stand turned a quarter turn, and Magic reads about 0.6 ohm more between their heads and their strap than in the unturned primitive of the drawn table, even with the pin put on the strap itself (0.78 ohm against the primitive's 0.16 ohm). A foot below zero is reached more directly in the cell than the primitive reaches its own pad. The model lies 0.055 to 0.094 ohm above Magic on every switch foot, so it misses the 10 % target on all of them (signoff/pending).
+
+The inductance is a hand estimate, which RC extraction cannot see. In series with the feet of the extracted cell (`benches/cell_study.py`), it moves attempt 4's step8db by up to 0.052 dB and 0.31 deg and attempt 1's step8db by 0.121 deg, past 0.01 dB and 0.1 deg, so the model carries it as well as the resistance.
+
+## Both designs on the new ground
+
+From the two runs above, extracted with `parasitics = "rc"`, 40 mismatch samples at tt. The figures of the earlier drawing are in the sections below.
+
+| row | limit | attempt 1: tt | ss_hot | ff_cold | 40 samples | attempt 4: tt | ss_hot | ff_cold | 40 samples |
+|---|---|---|---|---|---|---|---|---|---|
+| range (dB) | at least 15.5 | 15.910 | 15.872 | 15.885 | 15.871 | 16.704 | 16.780 | 16.607 | 16.682 |
+| monotonic states | 32 | 30 | 30 | 30 | 30 | 30 | 30 | 32 | 30 |
+| RMS attenuation error (dB) | at most 0.3 | 0.768 | 0.732 | 0.768 | 0.779 | 0.882 | 1.061 | 0.958 | 0.895 |
+| RMS phase (deg) | at most 3 | 6.15 | 5.60 | 6.90 | 6.18 | 4.17 | 4.76 | 3.04 | 4.19 |
+| reference loss (dB) | at most 4 | 4.30 | 4.99 | 3.51 | 4.31 | 5.05 | 5.53 | 4.47 | 5.05 |
+| S11 (dB) | at most -10 | -11.04 | -11.03 | -10.56 | -11.04 | -7.02 | -7.13 | -6.64 | -7.01 |
+| S22 (dB, stretch) | at most -10 | -10.16 | -10.48 | -9.76 | | -6.98 | -7.22 | -6.60 | |
+
+| row | limit | attempt 1: junction tt | ss_hot | ff_cold | cross ss_lowres | ff_highres | attempt 4: junction tt | ss_hot | ff_cold | cross ss_lowres | ff_highres |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| range (dB) | at least 15.5 | 15.796 | 15.756 | 15.810 | 16.999 | 14.949 | 16.597 | 16.676 | 16.528 | 16.657 | 16.739 |
+| monotonic states | 32 | 30 | 30 | 30 | 29 | 32 | 31 | 30 | 32 | 29 | 32 |
+| RMS attenuation error (dB) | at most 0.3 | 0.750 | 0.709 | 0.757 | 1.523 | 0.362 | 0.850 | 1.026 | 0.940 | 1.012 | 1.085 |
+| RMS phase (deg) | at most 3 | 5.80 | 4.81 | 6.84 | 8.43 | 4.38 | 4.46 | 5.46 | 3.05 | 2.16 | 6.38 |
+| reference loss (dB) | at most 4 | 4.54 | 5.34 | 3.64 | 4.95 | 3.57 | 5.38 | 6.02 | 4.64 | 5.61 | 4.44 |
+| S11 (dB) | at most -10 | -10.52 | -10.60 | -10.20 | -10.92 | -10.92 | -6.61 | -6.58 | -6.36 | -7.35 | -6.47 |
+| S22 (dB, stretch) | at most -10 | -9.51 | -9.66 | -9.36 | -10.03 | -10.14 | -6.53 | -6.60 | -6.33 | -7.28 | -6.59 |
+
+The ground alone lengthens every bit, as the arms' return no longer takes part of their conductance. On attempt 1 the range rises from 15.51 to 15.87 dB at worst and now also holds at the kit's junctions (15.756 dB), while the RMS error grows from 0.628 to 0.768 dB, because the 0.5, 1 and 2 dB bits were already long. Attempt 4's cells were re-centred on extractions that had the 40 ohm rail, so its RMS error more than doubles (1.061 dB at ss_hot) and its range reaches 16.78 dB. Neither design was sized again here; the rows they miss are listed in signoff/pending.
+
+### The model against the extracted cells
+
+`simstep predict --kit sky130 --extracted` on the same tree, for each design, with the model carrying the drawn return: the worst difference over tt, ss_hot and ff_cold at 1 to 3 GHz (59 s for attempt 1 and 137 s for attempt 4 on five cores). The figures before the spine are from the same command laid over commit cd7bace, the drawing and model before the spine (62 s and 198 s).
+
+| cell | attempt 1, before: ref / att (dB, deg) | attempt 1, now | attempt 4, before | attempt 4, now |
+|---|---|---|---|---|
+| step0p5db | 0.011, 0.14 / 0.045, 0.27 | 0.014, 0.33 / 0.049, 0.60 | 0.011, 0.08 / 0.055, 0.28 | 0.011, 0.33 / 0.059, 0.60 |
+| step1db | 0.010, 0.24 / 0.020, 0.35 | 0.013, 0.54 / 0.023, 0.63 | 0.011, 0.08 / 0.022, 0.28 | 0.004, 0.33 / 0.017, 0.58 |
+| step2db | 0.014, 0.24 / 0.104, 0.40 | 0.012, 0.42 / 0.016, 0.57 | 0.102, 2.30 / 0.353, 2.35 | 0.113, 1.93 / 0.368, 1.95 |
+| step4db | 0.127, 3.15 / 0.162, 3.38 | 0.112, 2.81 / 0.189, 2.93 | 0.051, 2.91 / 0.221, 4.55 | 0.045, 2.49 / 0.105, 2.85 |
+| step8db | 0.019, 0.54 / 0.135, 0.61 | 0.020, 0.71 / 0.049, 0.35 | 0.090, 2.55 / 0.782, 7.53 | 0.085, 1.99 / 0.154, 2.45 |
+| signed mean | -0.022 dB, -0.61 deg | +0.052 dB, -0.30 deg | -0.141 dB, -2.79 deg | +0.118 dB, -1.23 deg |
+
+The tolerance is 0.1 dB and 1 deg per cell and state, and 0.03 dB and 0.3 deg on the mean. Attempt 1 now misses on step4db alone and on both means, and attempt 4 on its three larger cells and both means. The small cells' phase differences grew from about 0.3 to 0.6 deg, inside the tolerance.
+
+`benches/cell_study.py DESIGN CELL FOLDER` splits what is left. It simulates the extracted cell as drawn, with its vss metal pieces joined into the port, with the substrate pieces (those that carry only poly resistor bodies) joined, with every piece joined, and with the return inductance in series, each against the model.
+
+| cell | as drawn | vss metal joined | substrate joined | every piece joined |
+|---|---|---|---|---|
+| attempt 1 step4db | 0.189 dB, 2.93 deg | 0.195, 0.48 | 0.124, 0.32 | 0.144, 0.32 |
+| attempt 1 step8db | 0.049, 0.71 | 0.104, 0.72 | 0.025, 0.71 | 0.087, 0.72 |
+| attempt 4 step2db | 0.368, 1.95 | 0.309, 1.39 | 0.175, 0.58 | 0.185, 0.58 |
+| attempt 4 step4db | 0.105, 2.85 | 0.125, 2.70 | 0.088, 0.49 | 0.098, 0.61 |
+| attempt 4 step8db | 0.154, 2.45 | 0.211, 1.18 | 0.060, 0.60 | 0.116, 0.91 |
+
+Joining the metal pieces now moves the larger cells little, and joining the substrate pieces removes most of what is left. The drawn primitives were extracted with the substrate under their poly tied to vss, while in a cell Magic puts each resistor body on a piece of vss reached through the substrate's own resistance. That is what the model still leaves out; it stands under simstep:size:prediction in signoff/pending. Attempt 4's step2db keeps 0.175 dB beyond it.
 
 ## Schematic block
 
@@ -32,7 +108,7 @@ From `simstep predict --kit sky130 --spice tt ss_hot ff_cold` at commit 8382449:
 
 The schematic block already misses three rows at its worst corner: the range at ff_cold (15.28 dB), the RMS error at ss_hot (0.305 dB) and the RMS phase at every corner (4.07 deg at worst). The sum of the isolated cell steps, at least 15.67 dB in the corner table of the `simstep size --all` run that wrote the design, is no measure of the range, because the cells load one another. The cascade agrees with ngspice per state within 0.005 dB and 0.1 deg in S21 and 0.07 dB in S11 and S22 at all three corners, well inside the tool's stated tolerance (README, Sizing).
 
-## Block figures after extraction (attempt 1)
+## Block figures after extraction (attempt 1, earlier drawing)
 
 From `signoff run signoff/att5_sky130.toml` on commit 8382449, extracted with `parasitics = "rc"`, 40 mismatch samples at tt. The same figures came out on commits 4dcf9ab and d106bd0, where the design was first drawn.
 
@@ -61,7 +137,7 @@ At 1 GHz the three smaller cells together (4.23 dB) exceed step4db, so states 8 
 
 The cell bench of the same run prints step8db alone and the correction pair of step4db. At 3 GHz and tt, step4db's phase step is +1.54 deg with its pair and +5.86 deg without it. step8db alone steps 8.36, 8.34 and 8.31 dB at 1, 2 and 3 GHz at tt.
 
-## Pocket junctions and cross corners (attempt 1)
+## Pocket junctions and cross corners (attempt 1, earlier drawing)
 
 Magic writes each pocket's p-well to deep n-well and deep n-well to substrate junctions as plain capacitors of 120 aF/um2 by area. Over the 19 pockets of att5 that is 280 fF and 443 fF of junction, where the kit's diodes (sky130_fd_pr__model__parasitic__diode_pw2dn and diode_ps2dn) at the drawn area and perimeter hold 778 fF and 784 fF at 1.8 V. The drawn figures come from the pocket table that `simstep build` writes beside the GDS (views/att5.pockets.csv), which the bench holds to the GDS before use.
 
@@ -106,7 +182,7 @@ Both attempts meet the states and RMS phase rows and come close to the RMS error
 
 The reference loss is the common limit of all three attempts. The drawn switches extract with more resistance and capacitance than their schematic lines, and the tool sizes on the schematic lines. The loss must come down before the correction pairs can be afforded.
 
-## Attempt 4: sized on the drawn primitives
+## Attempt 4: sized on the drawn primitives (earlier drawing)
 
 Attempt 4 (designs/attempts/att5_sky130_attempt4.toml) was sized with `simstep size --all --kit sky130 --extracted`, with the model on the drawn table (simstep/kits/sky130_drawn.csv) at the five corners and the block's reference loss at ss_hot in the cost. The run (folder build/size/attempt4) took 1,231 s on five cores: about 8 minutes of form study and 13 of re-centring on the extracted cells. The form space is the same as for attempt 1. The switched path could not be sized for 0.5 dB, because the drawn bypass loss leaves no pad with an array inside the segment bounds.
 
