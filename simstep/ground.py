@@ -6,7 +6,7 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import spsolve
 
-from simstep import netlist
+from simstep import netlist, spicetext
 from simstep.layout import primitive
 
 GROUND = "vss"
@@ -64,19 +64,6 @@ def models(kit):
             devices["bias_resistor"]: 3}
 
 
-def _logical_lines(text):
-    """(line number, text) with continuation lines joined to the line they continue."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not lines:
-                raise GroundError(f"netlist line {number} is a continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
-
 class Flat:
     """One flat extracted subcircuit: the kit's devices, and the parasitic R lines that join pieces into nets."""
 
@@ -87,7 +74,7 @@ class Flat:
         self.parent = {}
         self.ports = None
         inside = False
-        for number, line in _logical_lines(text):
+        for number, line in spicetext.logical_lines(text, GroundError):
             words = line.split()
             where = f"{cell} netlist line {number}"
             if not words or words[0].startswith("*"):
@@ -110,11 +97,11 @@ class Flat:
             elif not inside:
                 raise GroundError(f"{where}: {words[0]} outside the subcircuit")
             elif head[0] == "r":
-                first, second, ohm = _two_terminal(words, where)
+                first, second, ohm = spicetext.two_terminal(words, where, GroundError)
                 self.resistors.append((first, second, ohm))
                 self.parent[self._find(first)] = self._find(second)
             elif head[0] == "c":
-                _two_terminal(words, where)
+                spicetext.two_terminal(words, where, GroundError)
             elif head[0] == "x":
                 self.devices.append(self._device(words, where, known))
             else:
@@ -151,13 +138,7 @@ class Flat:
         return Device(words[0], nodes, model, values)
 
     def _find(self, node):
-        self.parent.setdefault(node, node)
-        root = node
-        while self.parent[root] != root:
-            root = self.parent[root]
-        while self.parent[node] != root:
-            self.parent[node], node = root, self.parent[node]
-        return root
+        return spicetext.find(self.parent, node)
 
     def net(self, node):
         """The net a node is a piece of, or None for a node the netlist lacks."""
@@ -181,18 +162,6 @@ class Flat:
         if not (math.isfinite(value) and value > 0):
             raise GroundError(f"{self.cell}: {device.name} has {key}={device.values[key]}")
         return value
-
-
-def _two_terminal(words, where):
-    if len(words) != 4:
-        raise GroundError(f"{where}: {words[0]} has {len(words) - 1} fields, not two nodes and a value")
-    try:
-        value = float(words[3])
-    except ValueError:
-        raise GroundError(f"{where}: {words[0]} has the value {words[3]!r}") from None
-    if not math.isfinite(value) or value < 0:
-        raise GroundError(f"{where}: {words[0]} has the value {words[3]}")
-    return words[1], words[2], value
 
 
 def read(kit, text, cell):

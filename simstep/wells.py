@@ -2,6 +2,8 @@ import math
 from collections import defaultdict
 from dataclasses import dataclass
 
+from simstep import spicetext
+
 MAGIC_AREA_CAP = 120e-18            # F/um2, Magic's sky130A rule for p-well over deep n-well and n-wells to substrate
 PWELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 SUBSTRATE_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2dn"
@@ -29,7 +31,8 @@ class Netlist:
     """A flat extracted subcircuit: device lines kept as written, parasitic R joining pieces of one net."""
 
     def __init__(self, text, cell, mos_models):
-        self.lines = _logical_lines(text)
+        numbered = spicetext.logical_lines(text, WellError)
+        self.lines = [line for _, line in numbered]
         self.cell = cell
         self.parent = {}
         self.capacitors = []        # (line index, name, node, node, farad)
@@ -37,9 +40,9 @@ class Netlist:
         self.bulk_nodes = set()
         self.ports = None
         inside = False
-        for index, line in enumerate(self.lines):
+        for index, (number, line) in enumerate(numbered):
             words = line.split()
-            where = f"netlist line {index + 1}"
+            where = f"netlist line {number}"
             if not words or words[0].startswith("*"):
                 continue
             head = words[0].lower()
@@ -82,24 +85,10 @@ class Netlist:
 
     @staticmethod
     def _two_terminal(words, where):
-        if len(words) != 4:
-            raise WellError(f"{where}: {words[0]} has {len(words) - 1} fields, not two nodes and a value")
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise WellError(f"{where}: {words[0]} has the value {words[3]!r}") from None
-        if not math.isfinite(value) or value < 0:
-            raise WellError(f"{where}: {words[0]} has the value {words[3]}")
-        return words[1], words[2], value
+        return spicetext.two_terminal(words, where, WellError)
 
     def _find(self, node):
-        self.parent.setdefault(node, node)
-        root = node
-        while self.parent[root] != root:
-            root = self.parent[root]
-        while self.parent[node] != root:
-            self.parent[node], node = root, self.parent[node]
-        return root
+        return spicetext.find(self.parent, node)
 
     def _join(self, first, second):
         self.parent[self._find(first)] = self._find(second)
@@ -107,18 +96,6 @@ class Netlist:
     def net(self, node):
         """The net a node is a piece of, or None for a node the netlist lacks."""
         return self._find(node) if node in self.parent else None
-
-
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not lines:
-                raise WellError("the netlist starts with a continuation line")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 # PAIRING

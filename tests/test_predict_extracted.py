@@ -1,17 +1,17 @@
 import functools
-import math
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
-import skrf
 
 from simstep import cli, netlist
 from simstep import kit as kits
 from simstep.kit import ROOT
 from simstep.sizing import extracted, model
+
+from test_extracted_agreement import networks
 
 KIT = kits.load("sky130")
 COMMITTED = netlist.load_design(KIT)
@@ -19,25 +19,8 @@ CELLS = tuple(COMMITTED["cell"])
 BY_STEP = {cell["step_db"]: name for name, cell in COMMITTED["cell"].items()}
 CORNERS = ("tt", "ss_hot", "ff_cold")
 FREQUENCIES = (1e9, 1.5e9, 2e9, 2.5e9, 3e9)
-BASE = {"ref": 0.95 * np.exp(-0.2j), "att": 0.4 * np.exp(-0.25j)}
 MISS_DB = ("{cell} on its extracted layout, {state} state: model {db:.3f} dB and {deg:.2f} deg from ngspice at worst, "
            "tolerance 0.1 dB and 1.0 deg")
-
-
-def networks(errors=(), frequencies=FREQUENCIES, corners=CORNERS):
-    """{corner: {state: Network}} of a fixed S21, with {(corner, frequency, state): (dB, deg)} added where given."""
-    errors = dict(errors)
-    found = {}
-    for corner in corners:
-        found[corner] = {}
-        for state, value in BASE.items():
-            s = np.zeros((len(frequencies), 2, 2), dtype=complex)
-            for k, frequency in enumerate(frequencies):
-                db, deg = errors.get((corner, frequency, state), (0.0, 0.0))
-                s[k, 1, 0] = s[k, 0, 1] = value * 10 ** (db / 20) * np.exp(1j * math.radians(deg))
-            found[corner][state] = skrf.Network(frequency=skrf.Frequency.from_f(list(frequencies), unit="hz"), s=s,
-                                                z0=50.0)
-    return found
 
 
 class Bench:
