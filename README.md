@@ -35,7 +35,7 @@ make test   # creates the environment and runs the tests
 
 Other targets: `make build KIT=sky130`, `make views KIT=sky130` (copies the built schematics into views/ for a commit), `make signoff`, `make attempt DESIGN=FILE` and `make clean`.
 
-On a clean clone at commit 1ec321b with an empty HOME, pinned to two cores (`taskset -c 0,1`), `.ci/run` took 967 s: 456 s for `make test` (1,671 tests and one listed strict xfail) and 511 s for `make signoff`. At commit ea9ba6c `make` took 82 s on the same two cores.
+On a clean clone at commit 3af7dc3 with an empty HOME, pinned to two cores (`taskset -c 0,1`), `.ci/run` took 1,485 s: 796 s for `make test` (1,800 tests and one listed strict xfail) and 689 s for `make signoff`, whose ground bench extracts every cell and foot primitive once more. At commit ea9ba6c `make` took 82 s on the same two cores.
 
 ## Tools
 
