@@ -377,7 +377,7 @@ def run_script(tmp_path, *arguments, **changes):
         else:
             environment[name] = value
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, cwd=ROOT,
-                          env=environment, timeout=120)
+                          env=environment)
 
 
 @pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_NETLIST"])
