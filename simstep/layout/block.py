@@ -75,7 +75,6 @@ def draw_att5_and_pockets(layout, kit, design):
         for metal in ("met4", "met5"):
             draw.rect(top, kit, metal, joint)
 
-
     # CONTROL AND SUPPLY STUBS
     stubs = {}
     for name, *_ in stages:
