@@ -71,7 +71,7 @@ Each row below is one finding of the design review of the architecture, worked a
      - The tool sizes on schematic switches. It predicted a reference loss of 2.16 dB (tt) and 2.85 dB (ss_hot) at 3 GHz, and the extracted block lost 4.18 and 4.86 dB, because the drawn switch has about 1,220 ohm um and 0.52 fF/um against 756 ohm um and 0.35 fF/um on its schematic line.
      - serious
      - Drawn primitives (extracted, with the kit's junctions) in the sizing model, a second stated tolerance against the extracted cells, and the block's reference loss in the optimiser's cost.
-     - `simstep characterise --drawn` extracts every switch and pair size and every array shape with the kit's pocket diodes and measures them at five corners (simstep/kits/sky130_drawn.csv); the model, the form study and the optimiser size on it, with each cell's loss at ss_hot and 3 GHz in the cost. tests/test_drawn_cell.py holds the model to ngspice on cells built from the extracted primitives (within 0.01 dB and 0.1 deg) and shows a bypass switch one finger narrower told apart; tests/test_primitives.py and tests/test_drawn.py cover the table, its interpolation and a held-out array. Attempt 4, sized on it, still loses 4.86 dB at tt and 5.33 dB at ss_hot: the model holds the small cells to 0.06 dB and 0.3 deg of their extraction, but misses the others by up to 0.78 dB and 7.5 deg. On step8db, joining the extracted cell's vss pieces into one node brings it within 0.18 dB and 1.0 deg of the model, so there the cell's vss network is what the model leaves out (doc/att5_sky130.md). The ref_il rows still miss.
+     - `simstep characterise --drawn` extracts every switch and pair size and every array shape with the kit's pocket diodes and measures them at five corners (simstep/kits/sky130_drawn.csv); the model, the form study and the optimiser size on it, with each cell's loss at ss_hot and 3 GHz in the cost. tests/test_drawn_cell.py holds the model to ngspice on cells built from the extracted primitives (within 0.01 dB and 0.1 deg) and shows a bypass switch one finger narrower told apart; tests/test_primitives.py and tests/test_drawn.py cover the table, its interpolation and a held-out array. Attempt 4, sized on it, lost 4.86 dB at tt and 5.33 dB at ss_hot on the drawing before finding 18's spine (commit cd7bace): the model held the small cells to 0.06 dB and 0.3 deg of their extraction, but missed the others by up to 0.78 dB and 7.5 deg. On that drawing, joining the extracted step8db's vss pieces into one node brought it within 0.18 dB and 1.0 deg of the model, which led to finding 18 (doc/att5_sky130.md). The ref_il rows still miss on the new drawing.
    * - 13
      - The switched shunt in the 0.5 and 1 dB cells moves with the poly at ss_hot and ff_cold, and the 1 dB cell spreads 0.43 to 0.61 dB on drawn figures (estimate from a lumped two-port).
      - serious
@@ -122,7 +122,7 @@ Each row below is one finding of the design review of the architecture, worked a
      - RC extraction cannot see the return's inductance: a 120 um spine is about 0.1 nH, 2 ohm at 3 GHz (estimate).
      - serious
      - The return's partial self inductance is estimated by hand for each foot (Rosa's formula for a straight bar of the stack's thickness, down from the foot to its bar, along the bar and down the spine, mutual terms left out), printed by the ground bench, and carried by the model in series with each arm. vss is ideal at the block's pin; bond-wire inductance is outside the specification.
-     - benches/cell_study.py puts the estimates in series with each foot of the extracted cell: on attempt 4's step8db (95 pH on its top arm) they move the cell by up to 0.052 dB and 0.31 deg, on the committed step8db (4 and 28 pH) by 0.121 deg, so the model carries them (model.CARRY_INDUCTANCE), and the model's own move with them agrees (0.050 dB and 0.32 deg at ff_cold and 3 GHz). tests/test_returns.py holds the estimate of one bar to the formula by hand.
+     - benches/cell_study.py puts the estimates in series with each foot of the extracted cell: on attempt 4's step8db (95 pH on its top arm) they move the cell by up to 0.051 dB and 0.31 deg, on the committed step8db (4 and 27 pH) by 0.118 deg (runs on commit FIXCOMMIT), so the model carries them (model.CARRY_INDUCTANCE), and the model's own move with them agrees (0.050 dB and 0.32 deg at ff_cold and 3 GHz). tests/test_returns.py holds the estimate of one bar to the formula by hand.
    * - 23
      - A return that passes 1 ohm still spends the signed-mean tolerance, because a resistive return lowers every cell's step in the same sense.
      - serious

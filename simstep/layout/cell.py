@@ -154,8 +154,9 @@ def column(kit):
 
 
 def draw_cell_with_ground(layout, kit, design, name, correction=True):
-    """The cell, its ports, its pockets, and its ground as drawn: the vss pin and, for each shunt arm, the metal of
-    its foot (a shunt switch's source bus or an array's grounded strap), in the cell's coordinates."""
+    """The cell, its ports, its pockets, and its ground as drawn: the vss pin, the spine, the two tap bars and, for
+    each shunt arm, the metal of its foot (a shunt switch's source bus or an array's grounded strap), in the cell's
+    coordinates."""
     try:
         cell = design["cell"][name]
     except KeyError:
@@ -209,7 +210,8 @@ def draw_cell_with_ground(layout, kit, design, name, correction=True):
     if set(plan.feet) != expected:
         raise ValueError(f"the {form.title} floorplan ties {', '.join(sorted(plan.feet)) or 'no foot'} to vss, the "
                          f"netlist {', '.join(sorted(expected))}")
-    return SimpleNamespace(cell=floor.top, ports=ports, pockets=floor.pockets, feet=plan.feet, pin=ports["vss"])
+    return SimpleNamespace(cell=floor.top, ports=ports, pockets=floor.pockets, feet=plan.feet, pin=ports["vss"],
+                           spine=plan.spine, bars=(plan.bottom_bar, plan.top_bar))
 
 
 # SWITCHED PI
@@ -346,7 +348,7 @@ def _spine(plan):
     spine = db.DBox(0, low, width, high)
     for metal in ("met1", "met2", "met3"):
         floor.box(metal, spine)
-    plan.rails[RAILS[0]] = spine
+    plan.spine = spine
     plan.joint = db.DBox(0, low, width, low + 2 * tiler["tap_bar"])
     floor.tie(plan.joint, "met1", "met3")
     clear = plan.metals["met4"]["wide_space"]

@@ -300,23 +300,13 @@ def of_drawn(kit, drawn, sizes):
     net, cuts = ground_metal(cell, kit, drawn.pin)
     spots = {name: foot_spots(cell, kit, sizes[name][0], box) for name, box in drawn.feet.items()}
     ohms = resistance(kit, net, cuts, dbu, spots, drawn.pin)
-    spine = db.DBox(0, drawn.pin.bottom, kit["rules"]["tiler"]["spine"], drawn.pin.top)
     found = {}
     for name, box in drawn.feet.items():
-        bar = _bar_of(drawn, box)
-        henry, length = inductance(kit, spine, bar, box, drawn.pin)
+        bar = min(drawn.bars, key=lambda bar: abs(bar.center().y - box.center().y))
+        henry, length = inductance(kit, drawn.spine, bar, box, drawn.pin)
         inner = access(kit, *sizes[name])
         found[name] = Return(name, ohms[name] - inner, henry, length, ohms[name], inner)
     return found
-
-
-def _bar_of(drawn, foot):
-    """The tap bar nearer the foot, as a box across the cell."""
-    height = drawn.pin.height()
-    outline = drawn.cell.dbbox()
-    bottom = db.DBox(0, outline.bottom, outline.right, outline.bottom + height)
-    top = db.DBox(0, outline.top - height, outline.right, outline.top)
-    return min((bottom, top), key=lambda bar: abs(bar.center().y - foot.center().y))
 
 
 def of_cell(kit, design, name):

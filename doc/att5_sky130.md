@@ -20,24 +20,24 @@ This design is attempt 1. Attempts 2, 3 and 4 are kept in designs/attempts/, and
 
 Each cell draws its vss as a spine at its left edge (6 um of met1, met2 and met3 the whole height, and met4 beside them but where rfin crosses), joined to both tap bars, which run on met1, met3 and met4 (and met2 on the top bar). Every shunt foot is stacked onto its bar. The metals are cut to one another only at joints, because Magic extracts a strip of met1 to met4 cut all along its length at 2.04 times the resistance of its squares and the same strip cut only at its ends at 1.03 times (`benches/cut_fields.py`). Under the row att5 carries an 8 um band of met1, met3 and met4 that rises into every cell's bottom bar, with the block's one vss pin on met4 in a cut joint at its middle. att5 is 5.5 um wider per cell than before, 32,344 um2 for attempt 1 and 42,099 um2 for attempt 4, and both pass DRC and LVS.
 
-The ground bench gives each foot's return on Magic's netlists, less what the drawn primitive holds from the same foot to its own pad, and the block's share of it (att5 less the cell). The model's figure is the same difference worked on the drawn metal with the kit's sheet and cut resistances. Attempt 1's figures come from `signoff run signoff/att5_sky130.toml` and attempt 4's from `make attempt DESIGN=designs/attempts/att5_sky130_attempt4.toml`, both run on the tree committed as 6b20840.
+The ground bench gives each foot's return on Magic's netlists, less what the drawn primitive holds from the same foot to its own pad, and the block's share of it (att5 less the cell). The model's figure is the same difference worked on the drawn metal with the kit's sheet and cut resistances. The inductance column comes from `returns.of_cell` after its tap bars were taken from the drawing (commit FIXCOMMIT); the run's own bench printed 0 to 1 pH more, where the estimate had taken the pin's height for the bar's. Attempt 1's figures come from `signoff run signoff/att5_sky130.toml` and attempt 4's from `make attempt DESIGN=designs/attempts/att5_sky130_attempt4.toml`, both run on the tree committed as 6b20840.
 
 | design | cell | foot | return (ohm) | model (ohm) | inductance by hand (pH) | block's share (ohm) |
 |---|---|---|---|---|---|---|
 | attempt 1 | step0p5db | Ssh1, Ssh2 | 0.300, -0.154 | 0.376, -0.073 | 107, 4 | -0.276, -0.166 |
-| attempt 1 | step1db | Ssh1, Ssh2 | 0.404, 0.036 | 0.485, 0.122 | 84, 4 | -0.110, -0.132 |
-| attempt 1 | step2db | Ssh1, Ssh2 | 0.141, -0.148 | 0.198, -0.087 | 66, 4 | -0.149, -0.133 |
-| attempt 1 | step4db | Ssh1 | 0.214 | 0.268 | 5 | -0.267 |
-| attempt 1 | step8db | Rp1, Rp2 | 0.850, 1.226 | 0.311, 0.696 | 4, 28 | -0.068, -0.505 |
-| attempt 4 | step0p5db | Ssh1, Ssh2 | 0.285, -0.157 | 0.357, -0.082 | 105, 4 | -0.052, -0.040 |
+| attempt 1 | step1db | Ssh1, Ssh2 | 0.404, 0.036 | 0.485, 0.122 | 83, 4 | -0.110, -0.132 |
+| attempt 1 | step2db | Ssh1, Ssh2 | 0.141, -0.148 | 0.198, -0.087 | 65, 4 | -0.149, -0.133 |
+| attempt 1 | step4db | Ssh1 | 0.214 | 0.268 | 4 | -0.267 |
+| attempt 1 | step8db | Rp1, Rp2 | 0.850, 1.226 | 0.311, 0.696 | 4, 27 | -0.068, -0.505 |
+| attempt 4 | step0p5db | Ssh1, Ssh2 | 0.285, -0.157 | 0.357, -0.082 | 104, 4 | -0.052, -0.040 |
 | attempt 4 | step1db | Ssh1, Ssh2 | 0.275, -0.157 | 0.369, -0.082 | 102, 4 | -0.216, -0.131 |
 | attempt 4 | step2db | Ssh1 | 0.177 | 0.244 | 4 | -0.223 |
-| attempt 4 | step4db | Ssh1, Ssh2 | 0.667, 0.140 | 0.756, 0.210 | 135, 4 | 0.127, -0.095 |
+| attempt 4 | step4db | Ssh1, Ssh2 | 0.667, 0.140 | 0.756, 0.210 | 134, 4 | 0.127, -0.095 |
 | attempt 4 | step8db | Ssh1, Ssh2 | 0.608, 0.216 | 0.686, 0.272 | 95, 5 | -0.193, -0.215 |
 
 Before the spine, the same cells' top arms returned through 33 to 55 ohm (design review, finding 18). Every foot now meets 1 ohm but attempt 1's step8db arrays. There the arrays stand turned a quarter turn, and Magic reads about 0.6 ohm more between their heads and their strap than in the unturned primitive of the drawn table, even with the pin put on the strap itself (0.78 ohm against the primitive's 0.16 ohm). A foot below zero is reached more directly in the cell than the primitive reaches its own pad. The model lies 0.055 to 0.094 ohm above Magic on every switch foot, so it misses the 10 % target on all of them (signoff/pending).
 
-The inductance is a hand estimate, which RC extraction cannot see. In series with the feet of the extracted cell (`benches/cell_study.py`), it moves attempt 4's step8db by up to 0.052 dB and 0.31 deg and attempt 1's step8db by 0.121 deg, past 0.01 dB and 0.1 deg, so the model carries it as well as the resistance.
+The inductance is a hand estimate, which RC extraction cannot see. In series with the feet of the extracted cell (`benches/cell_study.py`), it moves attempt 4's step8db by up to 0.051 dB and 0.31 deg and attempt 1's step8db by 0.118 deg (runs on commit FIXCOMMIT), past 0.01 dB and 0.1 deg, so the model carries it as well as the resistance.
 
 ## Both designs on the new ground
 
