@@ -122,7 +122,7 @@ Each row below is one finding of the design review of the architecture, worked a
      - RC extraction cannot see the return's inductance: a 120 um spine is about 0.1 nH, 2 ohm at 3 GHz (estimate).
      - serious
      - The return's partial self inductance is estimated by hand for each foot (Rosa's formula for a straight bar of the stack's thickness, down from the foot to its bar, along the bar and down the spine, mutual terms left out), printed by the ground bench, and carried by the model in series with each arm. vss is ideal at the block's pin; bond-wire inductance is outside the specification.
-     - benches/cell_study.py puts the estimates in series with each foot of the extracted cell: on attempt 4's step8db (95 pH on its top arm) they move the cell by up to 0.051 dB and 0.31 deg, on the committed step8db (4 and 27 pH) by 0.118 deg (runs on commit FIXCOMMIT), so the model carries them (model.CARRY_INDUCTANCE), and the model's own move with them agrees (0.050 dB and 0.32 deg at ff_cold and 3 GHz). tests/test_returns.py holds the estimate of one bar to the formula by hand.
+     - benches/cell_study.py puts the estimates in series with each foot of the extracted cell: on attempt 4's step8db (95 pH on its top arm) they move the cell by up to 0.051 dB and 0.31 deg, on the committed step8db (4 and 27 pH) by 0.118 deg (runs on commit 8d9d0bd), so the model carries them (model.CARRY_INDUCTANCE), and the model's own move with them agrees (0.050 dB and 0.32 deg at ff_cold and 3 GHz). tests/test_returns.py holds the estimate of one bar to the formula by hand.
    * - 23
      - A return that passes 1 ohm still spends the signed-mean tolerance, because a resistive return lowers every cell's step in the same sense.
      - serious

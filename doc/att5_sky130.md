@@ -20,7 +20,7 @@ This design is attempt 1. Attempts 2, 3 and 4 are kept in designs/attempts/, and
 
 Each cell draws its vss as a spine at its left edge (6 um of met1, met2 and met3 the whole height, and met4 beside them but where rfin crosses), joined to both tap bars, which run on met1, met3 and met4 (and met2 on the top bar). Every shunt foot is stacked onto its bar. The metals are cut to one another only at joints, because Magic extracts a strip of met1 to met4 cut all along its length at 2.04 times the resistance of its squares and the same strip cut only at its ends at 1.03 times (`benches/cut_fields.py`). Under the row att5 carries an 8 um band of met1, met3 and met4 that rises into every cell's bottom bar, with the block's one vss pin on met4 in a cut joint at its middle. att5 is 5.5 um wider per cell than before, 32,344 um2 for attempt 1 and 42,099 um2 for attempt 4, and both pass DRC and LVS.
 
-The ground bench gives each foot's return on Magic's netlists, less what the drawn primitive holds from the same foot to its own pad, and the block's share of it (att5 less the cell). The model's figure is the same difference worked on the drawn metal with the kit's sheet and cut resistances. The inductance column comes from `returns.of_cell` after its tap bars were taken from the drawing (commit FIXCOMMIT); the run's own bench printed 0 to 1 pH more, where the estimate had taken the pin's height for the bar's. Attempt 1's figures come from `signoff run signoff/att5_sky130.toml` and attempt 4's from `make attempt DESIGN=designs/attempts/att5_sky130_attempt4.toml`, both run on the tree committed as 6b20840.
+The ground bench gives each foot's return on Magic's netlists, less what the drawn primitive holds from the same foot to its own pad, and the block's share of it (att5 less the cell). The model's figure is the same difference worked on the drawn metal with the kit's sheet and cut resistances. The inductance column comes from `returns.of_cell` after its tap bars were taken from the drawing (commit 8d9d0bd); the run's own bench printed 0 to 1 pH more, where the estimate had taken the pin's height for the bar's. Attempt 1's figures come from `signoff run signoff/att5_sky130.toml` and attempt 4's from `make attempt DESIGN=designs/attempts/att5_sky130_attempt4.toml`, both run on the tree committed as 6b20840.
 
 | design | cell | foot | return (ohm) | model (ohm) | inductance by hand (pH) | block's share (ohm) |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The ground bench gives each foot's return on Magic's netlists, less what the dra
 
 Before the spine, the same cells' top arms returned through 33 to 55 ohm (design review, finding 18). Every foot now meets 1 ohm but attempt 1's step8db arrays. There the arrays stand turned a quarter turn, and Magic reads about 0.6 ohm more between their heads and their strap than in the unturned primitive of the drawn table, even with the pin put on the strap itself (0.78 ohm against the primitive's 0.16 ohm). A foot below zero is reached more directly in the cell than the primitive reaches its own pad. The model lies 0.055 to 0.094 ohm above Magic on every switch foot, so it misses the 10 % target on all of them (signoff/pending).
 
-The inductance is a hand estimate, which RC extraction cannot see. In series with the feet of the extracted cell (`benches/cell_study.py`), it moves attempt 4's step8db by up to 0.051 dB and 0.31 deg and attempt 1's step8db by 0.118 deg (runs on commit FIXCOMMIT), past 0.01 dB and 0.1 deg, so the model carries it as well as the resistance.
+The inductance is a hand estimate, which RC extraction cannot see. In series with the feet of the extracted cell (`benches/cell_study.py`), it moves attempt 4's step8db by up to 0.051 dB and 0.31 deg and attempt 1's step8db by 0.118 deg (runs on commit 8d9d0bd), past 0.01 dB and 0.1 deg, so the model carries it as well as the resistance.
 
 ## Both designs on the new ground
 
